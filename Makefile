@@ -1,0 +1,54 @@
+# ==============================================================================
+# Makefile   demo, tests, benches and sign-off of gorse-probe
+# ==============================================================================
+
+SHELL   := /bin/bash
+CONFIG  ?= signoff/gorse_probe.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH   ?= transfer
+CORNER  ?= tt
+BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd trim
+
+.PHONY: demo test unit signoff sim $(BENCHES) lock plots clean
+
+# ------------------------------------------------------------------------------
+# Channel at typical
+# ------------------------------------------------------------------------------
+
+demo:
+	tclsh demo/demo.tcl
+
+# ------------------------------------------------------------------------------
+# Tests: Tcl unit tests, then sign-off of every configuration
+# ------------------------------------------------------------------------------
+
+test:
+	@mkdir -p build
+	@tclsh tests/all.tcl | tee build/unit.log; test $${PIPESTATUS[0]} -eq 0
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@tail -n 1 build/unit.log
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# One bench at one corner, for design work
+# ------------------------------------------------------------------------------
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+lock:
+	signoff lock
+
+plots:
+	tclsh doc/plots/plots.tcl
+
+clean:
+	rm -rf build

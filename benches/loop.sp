@@ -1,0 +1,78 @@
+* gorse-probe core loop stability and OTA figures
+* ==============================================================================
+* loop.sp   core loop margin, OTA gain, CMRR and headroom
+* ==============================================================================
+
+.param slope=16 offset=16
+.include benches/channel.inc
+.include benches/channel_open.inc
+.option num_threads=1
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
+.control
+op
+
+* ------------------------------------------------------------------------------
+* Operating point of the real top and of the probed copy
+* ------------------------------------------------------------------------------
+
+let core = v(xdut.db) - v(xdut.e)
+if core < 5m
+  echo "loop: core current missing at the operating point"
+  quit 1
+end
+let copy_error = abs(v(vout_open) - v(vout))
+if copy_error > 20u
+  echo "loop: probed copy sits $&copy_error V away from the top"
+  quit 1
+end
+
+let tail_vsd = v(vdd) - v(xdut.xota.t)
+let pair_vsd = min(v(xdut.xota.t) - v(xdut.xota.d1), v(xdut.xota.t) - v(xdut.xota.d2))
+echo "tail_vsd_v = $&tail_vsd"
+echo "pair_vsd_v = $&pair_vsd"
+
+* ------------------------------------------------------------------------------
+* Tian probe at the OTA output
+* ------------------------------------------------------------------------------
+
+alter @v.xopen.vloop_probe[acmag] = 1
+alter @i.xopen.iloop_probe[acmag] = 0
+ac dec 20 10 100meg
+set first = $curplot
+let vx = v(xopen.ota_out)
+let ix = -i(v.xopen.vloop_probe)
+let gain_ota = vx / (v(xopen.db) - v(xopen.a))
+
+alter @v.xopen.vloop_probe[acmag] = 0
+alter @i.xopen.iloop_probe[acmag] = 1
+ac dec 20 10 100meg
+let vx = v(xopen.ota_out)
+let ix = -i(v.xopen.vloop_probe)
+set wr_singlescale
+set wr_vecnames
+wrdata tian_loop.txt {$first}.vx {$first}.ix vx ix
+
+let gain_db = db({$first}.gain_ota[0])
+echo "ota_gain_db = $&gain_db"
+
+* ------------------------------------------------------------------------------
+* CMRR with the loop closed
+* ------------------------------------------------------------------------------
+* A common-mode and a differential source in the OTA input leads see the same
+* loop, so the ratio of their responses at the OTA output is A_cm / A_dm.
+
+alter @i.xopen.iloop_probe[acmag] = 0
+alter @v.xopen.vcm_b[acmag] = 0.5
+alter @v.xopen.vcm_a[acmag] = -0.5
+ac lin 1 10 10
+set differential = $curplot
+let response = v(xopen.ota_out)
+alter @v.xopen.vcm_a[acmag] = 0.5
+ac lin 1 10 10
+let cmrr = db({$differential}.response / v(xopen.ota_out))
+echo "ota_cmrr_db = $&cmrr"
+.endc
+.end

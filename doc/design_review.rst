@@ -1,0 +1,185 @@
+.. ============================================================================
+.. design_review.rst   review findings and the runs that cover them
+.. ============================================================================
+
+================================
+gorse-probe design review record
+================================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan. Each finding below names the failing case, its
+severity, the fix as built in the schematic, and the run or test that covers
+it. A finding whose cover needs a part that is not built yet says so, and that
+part stands on the pending list in ``signoff/pending``.
+
+.. list-table:: Findings R1 to R17
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - An 8 uA DAC with a 6.2 kOhm foot left the mid-scale sink at 22 mV to
+       62 mV, so the sink lost up to 36 % and the down span read -10.4 C.
+     - serious
+     - The foot resistor is 12 resistor units (32.4 kOhm) and I_U is about
+       58 nA. The foot sits at 0.225 V at OFFSET = 0, ss, -40 C, 1.62 V with
+       high or low resistors (block bench of the trim network).
+     - ``offset_span_down`` at every corner; foot node in the trim network's
+       crossing run.
+   * - R2
+     - An offset step copied from the beta multiplier moves as T^1.35 and by
+       15 % over corners.
+     - serious
+     - I_U is the sum of a VEB1 / R_Z part (gate line PZ from the reference
+       leg in ``probe_bias``) and a dVBE / R1 part (pfets on VG). The
+       reference bench prints m at both temperature ends.
+     - ``span`` rows at every corner, the ``reference`` bench's m and
+       I_U * R1, and ``error_after_trim``.
+   * - R3
+     - A sequential solve of the two codes left 2.09 C before any DAC
+       residue.
+     - serious
+     - ``trim/trim.tcl`` scores all 1024 code pairs by their peak predicted
+       error from -40 C to 125 C, with the DAC shape as an input.
+     - ``tests/trim.test`` (known answers, both DAC shape ends, both reading
+       orders) and ``error_after_trim``.
+   * - R4
+     - An uncascoded output mirror, with DO swinging +-0.32 V against DB,
+       gave +5 C untrimmed at 125 C.
+     - serious
+     - Every mirror unit has a pfet_01v8_lvt cascode on PC.
+     - ``transfer_typical``, and the ``transfer`` bench's output-to-branch-B
+       ratio at -40 C and 125 C.
+   * - R5
+     - Weak-inversion mirror units would need 6,000 um^2 and put 90 pF on VG.
+     - serious
+     - Mirror units are W=14 L=10 (gm/I near 10.8 /V). The OTA's second
+       stage carries 8 x I_B.
+     - ``phase_margin_loop`` at every corner and ``supply_current``.
+   * - R6
+     - A start-up bench that judged settling against its own final value
+       passed a dead channel.
+     - serious
+     - ``startup`` and ``startup_slow`` print ``settle_us`` only when the
+       final reading lies within 15 C of the junction, and ``idd`` refuses a
+       dead channel the same way.
+     - Fault ``core_startup_removed``. In this design the core starts without
+       its start-up, so that fault is not caught; it stays on the pending
+       list with the analysis in ``doc/failures.rst``.
+   * - R7
+     - Parallel Q2 units under a 2 C gradient shift the reading by 0.31 C to
+       0.36 C.
+     - serious
+     - Each Q2 unit has its own emitter leg of 32 resistor units (half of R1).
+     - pending: ``gradient_shift`` and the layout fault need the drawn core.
+   * - R8
+     - An lvt pair at a typical threshold left 0.05 V to 0.18 V for the tail
+       at ss, -40 C.
+     - serious
+     - The OTA pair is pfet_01v8_lvt W/L 60 with its n-well on its source,
+       and the tail runs from its own wide diode.
+     - ``loop`` bench's ``tail_vsd_v`` and ``pair_vsd_v`` at slow_cold and
+       fast_hot.
+   * - R9
+     - The untrimmed budget missed the output mirror, pnp beta and the
+       base-current difference.
+     - minor
+     - G is fitted from the simulated dVBE, and the resistor unit is 5.73 um
+       wide.
+     - ``mismatch_before_trim`` over 40 samples at tt.
+   * - R10
+     - A DAC fault on bits 0 and 1 could not fail the span rows.
+     - minor
+     - The span bench reads codes 0, 15, 16, 17 and 31, and the planted fault
+       exchanges bits 3 and 4.
+     - Fault ``dac_bits_exchanged`` against ``offset_span_down``.
+   * - R11
+     - A gain set from nf (k/q) ln 8 put the untrimmed error at +2.4 C to
+       +5.9 C.
+     - serious
+     - G = 11.0 from the string's unit counts, checked against the simulated
+       dVBE (54.10 mV at 25 C).
+     - ``transfer_typical`` and the ``transfer`` bench's ``dvbe_25_mv``.
+   * - R12
+     - A sink copied from NB followed only part of I_U and left -5.8 C to
+       +3.7 C at the ends.
+     - serious
+     - The sink's nfet diode is fed by one DAC unit of the same PZ and VG
+       halves, and 16 sink units mirror it.
+     - ``transfer_typical`` at both ends and the ``span`` rows.
+   * - R13
+     - The output mirror ratio moved with supply, -5.3 C at 125 C.
+     - serious
+     - Cascoded units hold the ratio within 10 ppm from 1.62 V to 1.98 V at
+       tt (front-end block bench).
+     - ``transfer`` bench's ``ratio_1v62`` and ``ratio_1v98``, and
+       ``error_after_trim`` at fast_hot.
+   * - R14
+     - pfet_01v8 VSG at ss, -40 C is 1.2 V to 1.4 V, so VG must reach 0.2 V.
+     - serious
+     - The OTA's output stage is an lvt nfet that pulls VG to 0.33 V at
+       slow_cold, and the cascodes are lvt so that PC stays at 0.6 V there.
+     - ``loop`` and ``reference`` at slow_cold; crossing runs.
+   * - R15
+     - At fast_hot node A falls to 0.52 V and the pair kept 0.02 V.
+     - serious
+     - The OTA load is a wide lvt nfet, so the pair keeps 0.30 V at fast_hot.
+     - ``loop`` bench's headroom figures at fast_hot.
+   * - R16
+     - The OTA's gain and CMRR set the supply term, and the plan gave
+       neither.
+     - serious
+     - Gain near 84 dB and CMRR above 89 dB at the locked corners in the
+       front-end block bench.
+     - ``loop`` bench's ``ota_gain_db`` and ``ota_cmrr_db``, and
+       ``supply_shift``.
+   * - R17
+     - The buffer's margin ignored the tap tree, up to 0.33 MOhm at ss,
+       125 C, 1.62 V.
+     - minor
+     - Transmission gates are W=1, so the worst path is 113 kOhm there. The
+       buffer pair's n-well is on VDD, which keeps 10 degrees of margin with
+       that source.
+     - ``phase_margin_buffer``, read through the real tree at slope codes 0,
+       16 and 31.
+
+2. Cases from the second review
+===============================
+
+Two further cases were worked from the plan and the specification by reading.
+Both held for the plan.
+
+.. list-table:: Second-review cases
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - C1
+     - No planned run paired slow transistors with low resistors, where the
+       beta-multiplier current rises about 1.8 times and PC would fall to
+       about 0.04 V with pfet_01v8 cascodes.
+     - serious
+     - The cascodes are pfet_01v8_lvt, so PC is 0.60 V at ss, -40 C,
+       1.62 V, low resistors, with 0.23 V across each mirror unit (its
+       Vdsat is 0.13 V) and 0.20 V across the beta-multiplier units.
+     - Crossing run ``ss_cold_lowres`` of every block's shortest bench
+       (``make crossings``), results in ``doc/failures.rst``.
+   * - C2
+     - A model compared only at the corner's own temperature, supply and
+       codes 16 passes with a reversed OFFSET sign or no supply term.
+     - serious
+     - Not built yet. The model bench will compare at -40 C, 25 C and
+       125 C, at 1.62 V and 1.98 V, with codes on both sides of 16 that were
+       not used to extract parameters, and report the largest difference.
+     - pending: ``model_bench``.

@@ -1,0 +1,117 @@
+.. ============================================================================
+.. failures.rst   design failures met, with cause and fix
+.. ============================================================================
+
+=========================
+gorse-probe failure notes
+=========================
+
+Each note gives what was seen, its cause and the fix. Figures come from the
+schematic at the corner named.
+
+1. Front end
+============
+
+1.1 Loop margin 48 degrees
+   The VG pole sat near the loop crossover with a 4 pF Miller capacitor and no
+   series resistor. A 6.5 pF MIM capacitor with six resistor units in series
+   moves the zero into the left half-plane, giving 63 degrees with a 3 pF
+   stand-in for the DAC load and 61 degrees in the full channel at tt.
+
+1.2 OTA gain 81.7 dB
+   Output conductance of L = 2 loads limited the gain. The load became
+   W = 30, L = 6 and the output stage L = 4.
+
+1.3 Tail out of saturation
+   A W = 2, L = 4 copy of PB needs about 0.3 V and the tail has 0.2 V at the
+   corners. The tail now runs from its own wide weak-inversion diode.
+
+1.4 Pair VSD 0.18 V at fast_hot
+   The plain nfet load's VGS was too high. The load and the output stage are
+   now lvt nfets, and the pair keeps 0.30 V.
+
+1.5 Systematic offset in the sign-off model mode
+   The blocks were first simulated without the kit's ngspice set-up, which
+   selects HSPICE compatibility (ngbehavior=hsa) and with it the model bin of
+   each finger. Under it the OTA's 8-finger current source copies 8.1 x I_B
+   instead of 7.2 x I_B, VA - VB was 60 uV and the reading moved 0.3 C. The
+   output nfet was resized to W = 172 (16 fingers) for the new ratio, and every
+   figure since comes from runs under the kit's set-up.
+
+1.6 Bias start-up pull-up current
+   With its gate on VSS it drew 0.55 uA. Its gate is now on NB, which leaves
+   55 nA at tt and 0.67 uA at fast_hot, 1.98 V.
+
+1.7 Narrow pfet rejected at ss
+   A pfet_01v8 of W = 0.42, L = 20 stops ngspice at ss with "Pclm not
+   positive". It was replaced by W = 1, L = 8.
+
+1.8 Core start-up cannot be shown to matter
+   With the start-up devices removed, the core still starts on the 1 ms ramp
+   at tt, slow_cold and fast_hot, and from VG at VDD with A at 0 V. At any
+   small equal leakage into A and B, Q1 at eight times the current density of
+   a Q2 unit puts VA above VB, so the OTA pulls VG down by itself and the
+   zero-current state is not a resting point of this loop. The planted fault
+   that removes the start-up therefore does not fail startup_slow_ramp. The
+   start-up stays in the product, and the fault stays on the pending list as
+   a miss.
+
+2. Trim network and reference leg
+=================================
+
+2.1 Slope code 31 jumped to 0.90 V
+   The tap tree took tap 31 from a node that nothing drove. Tap 31 is now DO.
+
+2.2 Reference loop 55.6 degrees
+   The distributed capacitance of R_Z (about 29 fF a unit over 135 units)
+   puts a pole near 300 kHz to 400 kHz. The amplifier tail was cut to about
+   70 nA and 3.2 pF of MIM capacitance was added from PZ to VDD, giving
+   66 degrees at tt.
+
+2.3 Foot node 0.204 V at slow_cold
+   Eleven foot units left no margin at OFFSET = 0. The foot is 12 units and
+   R_base lost one unit, so G is still 11.0 and the foot sits at 0.225 V.
+
+2.4 Narrow PTAT devices
+   W = 0.42 to 0.6 pfets on VG carried two to three times their scaled current,
+   and the ratio moved by 4 % over corners. Each PTAT half is now four W = 1
+   devices in series.
+
+3. Output buffer
+================
+
+3.1 Margin lost to the source resistance
+   With the pair's n-well on its common source, the gate-to-well capacitance
+   coupled the tail node into IN through the tap tree, and the margin fell to
+   63 degrees. The well is on VDD, giving 74 degrees.
+
+3.2 Error of -0.54 mV at ff, 125 C, 0.42 V
+   The W = 2, L = 20 load mirror left the pair 0.18 V. It is now W = 4.
+
+3.3 Fingered current copies
+   One W = 16 device or W = 16 with nf = 8 copies 5.7 uA or 7.1 uA of 8 uA
+   without the kit's set-up. The buffer uses eight separate W = 2 units.
+
+4. Benches
+==========
+
+4.1 Device currents saved during a temperature sweep
+   Saving ``@m...[id]`` vectors sent every point of ``.dc TEMP`` through gmin
+   stepping and moved VOUT by 0.6 mV. The transfer bench now reads device
+   currents only after single-point runs.
+
+4.2 KLU aborts ngspice
+   With the KLU solver, repeated operating points after ``alter`` ended in a
+   heap-corruption abort. KLU is not used.
+
+4.3 Every temperature point restarts
+   Under the kit's set-up each point of a ``.dc TEMP`` sweep of the channel
+   starts with gmin stepping, about 3 s a point, where the same sweep without
+   it reuses the previous point. Raising the iteration limits made each point
+   slower, and nodesets did not avoid the stepping. Temperature sweeps use
+   15 C steps to keep CI inside its time.
+
+4.4 Span bench abort
+   The first span bench stopped with a heap-corruption abort. It stopped after
+   the readings vector, which had the name of the node ``vout``, was renamed
+   and an empty list variable was removed.

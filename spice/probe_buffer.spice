@@ -1,0 +1,74 @@
+* ==============================================================================
+* probe_buffer.spice   unity-gain Miller follower from TAP to VOUT
+* ==============================================================================
+
+.subckt probe_buffer IN OUT NB PB VDD VSS
+xamp  IN   OUT  OUT  NB   PB   VDD  VSS  probe_buffer_amp
+.ends probe_buffer
+
+* ==============================================================================
+* Open-loop amplifier
+* ==============================================================================
+
+* Kept apart from probe_buffer so that a testbench can break the feedback at
+* INN. NB is not used, because the PMOS pair needs no NMOS bias.
+.subckt probe_buffer_amp INP INN OUT NB PB VDD VSS
+
+* tail
+xmt   TAIL PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 x I_B, GBW set with Cc
+
+* input pair, ABBA
+* The n-well is tied to VDD, not to TAIL. A well on TAIL puts the pair's gate
+* capacitance between TAIL and IN, and with the tap tree's 0.33 MOhm at IN that
+* costs 10 degrees of margin. The top of the input range still has 0.25 V
+* across the tail at 1.62 V and 125 C.
+xm1a  N1   INN  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+xm2a  N2   INP  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+xm2b  N2   INP  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+xm1b  N1   INN  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+
+* load mirror
+xm3   N1   N1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=4   l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ long L for offset, W for pair VSD at ff
+xm4   N2   N1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=4   l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ long L for offset, W for pair VSD at ff
+
+* second stage
+xm6   OUT  N2   VSS  VSS  sky130_fd_pr__nfet_01v8     w=16  l=5   ad=4.64  as=4.64  pd=32.58  ps=32.58   $ current density of xm4, no systematic offset
+* Eight separate units, because one W=16 device or nf=8 copies only 5.7 uA or
+* 7.1 uA of the 8 uA, the kit's threshold term following the total width.
+xm7a  OUT  PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58     $ 8 x I_B, sets the second pole
+xm7b  OUT  PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xm7c  OUT  PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xm7d  OUT  PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xm7e  OUT  PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xm7f  OUT  PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xm7g  OUT  PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xm7h  OUT  PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* nulling resistor, 10 units (27 kOhm)
+* Set above 1/gm of xm6 to put the zero in the left half plane near the second
+* pole.
+xrz1  N2   NZ1  VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz2  NZ1  NZ2  VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz3  NZ2  NZ3  VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz4  NZ3  NZ4  VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz5  NZ4  NZ5  VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz6  NZ5  NZ6  VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz7  NZ6  NZ7  VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz8  NZ7  NZ8  VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz9  NZ8  NZ9  VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz10 NZ9  NZ   VSS  sky130_fd_pr__res_high_po w=5.73 l=46.35
+
+* Miller capacitor, 4 x 1.37 pF, bottom plates on OUT
+xcc1  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26   $ 5.5 pF in all, GBW near 200 kHz
+xcc2  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcc3  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcc4  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+
+* wire loads (estimate)
+cw1   TAIL VSS  5f    $ estimate
+cw2   N1   VSS  3f    $ estimate
+cw3   N2   VSS  5f    $ estimate
+cw4   NZ   VSS  3f    $ estimate
+cw5   OUT  VSS  5f    $ estimate
+
+.ends probe_buffer_amp

@@ -1,0 +1,208 @@
+# ==============================================================================
+# trim.tcl   two-point trim code solver for gorse-probe
+# ==============================================================================
+
+package require Tcl 8.6
+
+namespace eval ::gorse::trim {
+    namespace export solve predict
+
+    # --------------------------------------------------------------------------
+    # Nominal design values
+    # --------------------------------------------------------------------------
+    # slope_step is R_step / (R_foot + R_base + 16 R_step), 0.1 / 22 resistor
+    # units. offset_step is I_U * R_foot at 25 C and dac_shape is m in
+    # I_U * R_foot ~ T^m, both from the typical-corner reference bench of the
+    # schematic. They must follow any change to the string or the DAC.
+    variable nominal [dict create \
+        slope_step   0.004545 \
+        offset_step  1.897e-3 \
+        dac_shape    0.0 \
+        gain         2.000e-3 \
+        t_min        -40.0 \
+        t_max        125.0 \
+        t_grid       1.0 \
+        code_mid     16 \
+        code_max     31]
+
+    # Plausibility window for a reading; anything outside is a wiring or
+    # tester fault rather than a channel to trim.
+    variable vout_min   0.05
+    variable vout_max   2.0
+    variable temp_min   -60.0
+    variable temp_max   175.0
+    variable min_span_c 20.0
+
+    variable kelvin     273.15
+    variable t_ref      298.15
+}
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+proc ::gorse::trim::Fail {message} {
+    return -code error -errorcode [list GORSE TRIM INPUT] "trim: $message"
+}
+
+proc ::gorse::trim::Number {what value} {
+    if {![string is double -strict $value]} {
+        Fail "$what is not a number: '$value'"
+    }
+    if {$value != $value || abs($value) == Inf} {
+        Fail "$what is not finite: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+proc ::gorse::trim::Reading {what reading} {
+    variable vout_min
+    variable vout_max
+    variable temp_min
+    variable temp_max
+
+    if {[catch {llength $reading} count] || $count != 2} {
+        Fail "$what must be a pair {vout_volts temp_celsius}, got '$reading'"
+    }
+    lassign $reading vout temp
+    set vout [Number "$what voltage" $vout]
+    set temp [Number "$what temperature" $temp]
+    if {$vout < $vout_min || $vout > $vout_max} {
+        Fail "$what voltage $vout V lies outside $vout_min V to $vout_max V"
+    }
+    if {$temp < $temp_min || $temp > $temp_max} {
+        Fail "$what temperature $temp C lies outside $temp_min C to $temp_max C"
+    }
+    return [list $vout $temp]
+}
+
+proc ::gorse::trim::Options {arguments} {
+    variable nominal
+
+    if {[llength $arguments] % 2} {
+        Fail "options must come in pairs, got '$arguments'"
+    }
+    set values $nominal
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![dict exists $nominal $name]} {
+            Fail "unknown option '$key'"
+        }
+        dict set values $name [Number "option $key" $value]
+    }
+    dict with values {
+        if {$slope_step <= 0 || $slope_step > 0.05} {
+            Fail "slope_step $slope_step lies outside 0 to 0.05"
+        }
+        if {$offset_step <= 0 || $offset_step > 0.02} {
+            Fail "offset_step $offset_step V lies outside 0 to 0.02 V"
+        }
+        if {abs($dac_shape) > 1.0} {
+            Fail "dac_shape $dac_shape lies outside -1 to 1"
+        }
+        if {$gain <= 0} {
+            Fail "gain must be positive"
+        }
+        if {$t_grid <= 0 || $t_max <= $t_min} {
+            Fail "temperature range $t_min C to $t_max C with step $t_grid is empty"
+        }
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Transfer prediction
+# ------------------------------------------------------------------------------
+# The reading at the untrimmed codes is a line a * T_K + b. A slope code
+# scales the whole string voltage, and the offset DAC adds its own current
+# below every tap, so V(s, o, T) = (a T_K + b)(1 + (s - 16) k) +
+# (o - 16) d (T_K / 298.15)^m.
+
+proc ::gorse::trim::predict {line slope offset temp values} {
+    variable kelvin
+    variable t_ref
+
+    lassign $line a b
+    set t_k [expr {$temp + $kelvin}]
+    dict with values {
+        return [expr {($a * $t_k + $b) * (1.0 + ($slope - $code_mid) * $slope_step)
+                      + ($offset - $code_mid) * $offset_step * pow($t_k / $t_ref, $dac_shape)}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Code search
+# ------------------------------------------------------------------------------
+# Every one of the 1024 pairs is scored by its largest predicted error over
+# the range. A sequential solve (offset from the intercept, then slope) was
+# rejected because its rounding steps add up to more than the joint optimum.
+
+proc ::gorse::trim::solve {first second args} {
+    variable kelvin
+    variable min_span_c
+
+    set values [Options $args]
+    lassign [Reading "first reading" $first] v1 t1
+    lassign [Reading "second reading" $second] v2 t2
+    if {abs($t2 - $t1) < $min_span_c} {
+        Fail "readings at $t1 C and $t2 C lie closer than $min_span_c C"
+    }
+
+    set a [expr {($v2 - $v1) / ($t2 - $t1)}]
+    set b [expr {$v1 - $a * ($t1 + $kelvin)}]
+    if {$a <= 0} {
+        Fail "readings fall with temperature ($v1 V at $t1 C, $v2 V at $t2 C)"
+    }
+    set line [list $a $b]
+
+    dict with values {}
+    set temps {}
+    for {set index 0} {$t_min + $index * $t_grid <= $t_max + 1e-9} {incr index} {
+        lappend temps [expr {$t_min + $index * $t_grid}]
+    }
+    if {[lindex $temps end] < $t_max} {
+        lappend temps $t_max
+    }
+
+    set best_error Inf
+    for {set slope 0} {$slope <= $code_max} {incr slope} {
+        for {set offset 0} {$offset <= $code_max} {incr offset} {
+            set peak 0.0
+            foreach temp $temps {
+                set vout [predict $line $slope $offset $temp $values]
+                set error [expr {abs($vout / $gain - $kelvin - $temp)}]
+                if {$error > $peak} {
+                    set peak $error
+                    if {$peak >= $best_error} break
+                }
+            }
+            if {$peak < $best_error} {
+                set best_error $peak
+                set best [list $slope $offset]
+            }
+        }
+    }
+
+    lassign $best slope offset
+    set on_end [expr {$slope in {0 31} || $offset in {0 31}}]
+    return [dict create slope $slope offset $offset \
+                peak_error_c $best_error on_end $on_end \
+                line_volts_per_kelvin $a line_intercept_volts $b]
+}
+
+# ------------------------------------------------------------------------------
+# Code pins
+# ------------------------------------------------------------------------------
+
+proc ::gorse::trim::bits {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        Fail "code must be an integer from 0 to 31, got '$code'"
+    }
+    set pins {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend pins [expr {($code >> $bit) & 1}]
+    }
+    return $pins
+}
+
+package provide gorse::trim 1.0
