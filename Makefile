@@ -9,7 +9,7 @@ BENCH   ?= transfer
 CORNER  ?= tt
 BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd trim
 
-.PHONY: demo test unit signoff sim $(BENCHES) lock plots clean
+.PHONY: demo test unit signoff sim $(BENCHES) crossings lock clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -44,11 +44,21 @@ sim:
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS        := ss_cold_lowres ss_hot ff_cold ff_hot_low_supply ff_highres
+CROSSING_BENCHES := loop span buffer reference startup
+
+crossings:
+	@mkdir -p build
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner | grep -v '^Not a sign-off'; \
+	done; done | tee build/crossings.log
+
 lock:
 	signoff lock
-
-plots:
-	tclsh doc/plots/plots.tcl
 
 clean:
 	rm -rf build

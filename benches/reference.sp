@@ -49,26 +49,50 @@ wrdata tian_reference.txt {$first}.vx {$first}.ix vx ix
 * The step is the foot voltage from OFFSET = 16 to 17, which is I_U * R_foot.
 * R_foot is 12 resistor units and R1 is 8, so I_U * R1 is 8/12 of the step.
 
-let high = @vsupply[dc]
-let kelvin = vector(3)
-let foot_mid = vector(3)
-let foot_up = vector(3)
-let index = 0
-foreach temp -40 25 125
-  alter voffset0 dc = 0
-  dc temp $temp $temp 1
-  let foot_mid[index] = v(xdut.xtrim.foot)
-  let kelvin[index] = v(tj) + 273.15
-  alter voffset0 dc = $&high
-  dc temp $temp $temp 1
-  let foot_up[index] = v(xdut.xtrim.foot)
-  let index = index + 1
-end
+* Vectors belong to the plot that made them, so the readings are carried
+* from one single-point run to the next in string variables.
+let level = @vsupply[dc]
+set high = "$&level"
 
-let step = foot_up - foot_mid
-let m_cold = ln(step[1] / step[0]) / ln(kelvin[1] / kelvin[0])
-let m_hot = ln(step[2] / step[1]) / ln(kelvin[2] / kelvin[1])
-let step_mv = 1000 * step[1]
+alter voffset0 dc = 0
+dc temp -40 -40 1
+let foot = v(xdut.xtrim.foot)
+let kelvin = v(tj) + 273.15
+set mid_cold = "$&foot"
+set kelvin_cold = "$&kelvin"
+alter voffset0 dc = $high
+dc temp -40 -40 1
+let foot = v(xdut.xtrim.foot)
+set up_cold = "$&foot"
+
+alter voffset0 dc = 0
+dc temp 25 25 1
+let foot = v(xdut.xtrim.foot)
+let kelvin = v(tj) + 273.15
+set mid_room = "$&foot"
+set kelvin_room = "$&kelvin"
+alter voffset0 dc = $high
+dc temp 25 25 1
+let foot = v(xdut.xtrim.foot)
+set up_room = "$&foot"
+
+alter voffset0 dc = 0
+dc temp 125 125 1
+let foot = v(xdut.xtrim.foot)
+let kelvin = v(tj) + 273.15
+set mid_hot = "$&foot"
+set kelvin_hot = "$&kelvin"
+alter voffset0 dc = $high
+dc temp 125 125 1
+let foot = v(xdut.xtrim.foot)
+set up_hot = "$&foot"
+
+let step_cold = $up_cold - $mid_cold
+let step_room = $up_room - $mid_room
+let step_hot = $up_hot - $mid_hot
+let m_cold = ln(step_room / step_cold) / ln($kelvin_room / $kelvin_cold)
+let m_hot = ln(step_hot / step_room) / ln($kelvin_hot / $kelvin_room)
+let step_mv = 1000 * step_room
 let iu_r1_mv = step_mv * 8 / 12
 echo "offset_step_mv = $&step_mv"
 echo "iu_r1_mv = $&iu_r1_mv"

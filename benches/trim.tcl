@@ -12,7 +12,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+# SPICE_USERINIT_DIR carries the kit's ngspice set-up, as for every deck
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SPICE_USERINIT_DIR} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
@@ -137,7 +138,8 @@ set probes {v(vout) v(tj) v(xdut.db) v(xdut.e)}
 set_pins $corner_vdd 16 16
 spice "op"
 set printed [spice "print v(xdut.db) - v(xdut.e)"]
-if {![regexp {=\s*(\S+)} [lindex $printed end] -> core] || ![string is double -strict $core]} {
+set line [lsearch -inline -regexp $printed {^v\(xdut\.db\) - v\(xdut\.e\) = }]
+if {![regexp {=\s*(\S+)$} $line -> core] || ![string is double -strict $core]} {
     fail "unparsed operating point '$printed'"
 }
 if {$core < $core_floor} {
@@ -163,11 +165,14 @@ puts "predicted_error_c = [format %.4f [dict get $result peak_error_c]]"
 # ------------------------------------------------------------------------------
 # Sweeps with the trimmed codes
 # ------------------------------------------------------------------------------
+# Seven temperatures a supply: every point of a channel sweep restarts with
+# gmin stepping under the kit's set-up, and 43 runs of this bench must fit in
+# CI. The error is smooth in temperature, mostly its curvature.
 
 set peak 0.0
 foreach supply $supplies {
     set_pins $supply $slope $offset
-    set data [sweep "dc temp -40 125 15" $probes 12]
+    set data [sweep "dc temp -40 125 27.5" $probes 7]
     check_core $data 3 "at $supply V"
     set worst($supply) 0.0
     set index 0
@@ -181,17 +186,17 @@ foreach supply $supplies {
     }
     puts "error_[string map {. v} $supply]_c = [format %.4f $worst($supply)]"
 }
-spice "quit"
+puts $spice "quit"
 catch {close $spice}
 close $log
 
 set low [lindex $supplies 0]
 set high [lindex $supplies end]
-# rows 0 and 11 of each sweep are -40 C and 125 C
-set ends_ok [expr {abs($errors($low,0)) <= 2.5 && abs($errors($low,11)) <= 2.5}]
+# rows 0 and 6 of each sweep are -40 C and 125 C
+set ends_ok [expr {abs($errors($low,0)) <= 2.5 && abs($errors($low,6)) <= 2.5}]
 
 set shift 0.0
-for {set index 0} {$index < 12} {incr index} {
+for {set index 0} {$index < 7} {incr index} {
     set shift [expr {max($shift, abs($errors($high,$index) - $errors($low,$index)))}]
 }
 

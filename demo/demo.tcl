@@ -23,6 +23,14 @@ set deck [file join $work demo.sp]
 set table [file join $work demo.txt]
 file delete $table
 
+# the kit's ngspice set-up: HSPICE compatibility picks each finger's model bin
+set init [open [file join $work .spiceinit] w]
+puts $init "set ngbehavior=hsa"
+puts $init "set ng_nomodcheck"
+puts $init "set num_threads=1"
+close $init
+set ::env(SPICE_USERINIT_DIR) $work
+
 set out [open $deck w]
 puts $out "* gorse-probe demo at typical"
 puts $out ".lib $library tt"
@@ -36,7 +44,7 @@ puts $out "vsupply supply 0 \{vdd\}"
 puts $out "rsupply supply vdd 1"
 puts $out ".control"
 puts $out "op"
-puts $out "dc temp -40 125 5"
+puts $out "dc temp -40 125 15"
 puts $out "set wr_singlescale"
 puts $out "wrdata $table v(vout) v(xdut.db)-v(xdut.e)"
 puts $out ".endc"

@@ -173,8 +173,11 @@ Both held for the plan.
      - The cascodes are pfet_01v8_lvt, so PC is 0.60 V at ss, -40 C,
        1.62 V, low resistors, with 0.23 V across each mirror unit (its
        Vdsat is 0.13 V) and 0.20 V across the beta-multiplier units.
-     - Crossing run ``ss_cold_lowres`` of every block's shortest bench
-       (``make crossings``), results in ``doc/failures.rst``.
+     - Crossing run ``ss_cold_lowres`` (``make crossings``): loop margin
+       61.3 degrees, tail VSD 0.196 V, OTA gain 82.1 dB, buffer margin
+       72.7 degrees, offset span -14.5 C and +13.6 C, start-up 29.6 us, all
+       from ``signoff sim signoff/crossings/crossings.toml`` on the
+       schematic.
    * - C2
      - A model compared only at the corner's own temperature, supply and
        codes 16 passes with a reversed OFFSET sign or no supply term.
@@ -183,3 +186,51 @@ Both held for the plan.
        125 C, at 1.62 V and 1.98 V, with codes on both sides of 16 that were
        not used to extract parameters, and report the largest difference.
      - pending: ``model_bench``.
+
+3. Review of the plan changes
+=============================
+
+The changes in ``doc/plan_changes.rst`` were reviewed by a reviewer who read
+only the specification, the plan and those changes, and who ran short
+single-block decks under the kit's ngspice set-up. Three faults were shown,
+none of which fails a binding row in the reviewer's cases. No fault was shown
+in P2 to P6. The reviewer did not check the phase margins, P4's start-up
+dynamics, the OTA's gain and CMRR, or the DAC's VG-side ratio over corners.
+
+.. list-table:: Findings on the changes
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - V1
+     - With one mirror unit a branch and the cascode well on VDD, the mirror
+       keeps 0.156 V against a Vdsat of 0.154 V at slow_cold, and the
+       output-to-branch ratio moves 0.18 % while DO sits 0.27 V below A,
+       against the plan's 0.05 %.
+     - minor
+     - No change yet. The built branches have two units each at I_P / 2,
+       which the reviewer notes leaves more margin, and the transfer bench
+       reads the ratio at 4.0018 at -40 C and 3.9994 at 125 C at slow_cold
+       (0.06 %). PC fed from a PTAT copy instead of I_B is the proposed fix.
+     - ``transfer`` bench ratios at every corner; ``error_after_trim``.
+   * - V2
+     - The planted fault that removes the core start-up cannot fail at any
+       corner, because VA - VB = nf VT ln 8 - I R1 stays positive for every
+       current below I_P, so leakage alone starts the core.
+     - minor
+     - The core start-up and its fault stay, and the fault is a listed miss.
+       The reference leg's start-up, which is needed, gets its own planted
+       fault, ``reference_startup_removed``, against ``startup_settle``.
+     - Faults ``core_startup_removed`` (pending) and
+       ``reference_startup_removed``.
+   * - V3
+     - At 3 s a point, a trim bench of 38 points over 40 mismatch samples
+       in one worker takes 76 min.
+     - minor
+     - The trim sweeps use seven temperatures a supply (23 points with the
+       readings), and signoff runs the samples on every core.
+     - CI time of ``make test``.

@@ -56,6 +56,13 @@ schematic at the corner named.
    start-up stays in the product, and the fault stays on the pending list as
    a miss.
 
+1.9 Bias reference slow to start at slow_cold
+   The start-up device pulled PB into NB. At ss and -40 C a trickle lifted NB
+   to 0.5 V, which left the device 0.6 V of gate drive and half turned on the
+   sense device, so the reference took 50 us to start and the 10 us ramp
+   settled at 74 us. The device now pulls PB to ground, and the channel
+   settles at 31 us there.
+
 2. Trim network and reference leg
 =================================
 
@@ -76,6 +83,14 @@ schematic at the corner named.
    W = 0.42 to 0.6 pfets on VG carried two to three times their scaled current,
    and the ratio moved by 4 % over corners. Each PTAT half is now four W = 1
    devices in series.
+
+2.5 PZ slow at power-up
+   PZ rises with VDD on about 19 pF of gate and the 70 nA amplifier pulls it
+   down at about 10 mV/us, so the 10 us ramp settled at 67 us at slow_cold
+   and 85 us at fast_hot. A start-up device now pulls PZ down while the leg
+   carries no current. At about 15 uA it overshot to 0.31 V and the amplifier
+   needed 40 us to pull PZ back (60.8 us at tt). At about 1 uA (W = 0.42,
+   L = 16) Z follows through R_Z and the channel settles at 29.5 us at tt.
 
 3. Output buffer
 ================
@@ -111,7 +126,13 @@ schematic at the corner named.
    slower, and nodesets did not avoid the stepping. Temperature sweeps use
    15 C steps to keep CI inside its time.
 
-4.4 Span bench abort
+4.4 Start-up read against a value that was not final
+   The first start-up bench ran 100 us with both codes at 16, where the DAC
+   and the sink both follow PZ and hide its settling, and PZ had not arrived
+   by 100 us. The bench now runs 250 us with OFFSET = 24, which puts eight net
+   DAC steps on the output.
+
+4.5 Span bench abort
    The first span bench stopped with a heap-corruption abort. It stopped after
    the readings vector, which had the name of the node ``vout``, was renamed
    and an empty list variable was removed.

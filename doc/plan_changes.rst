@@ -1,0 +1,84 @@
+.. ============================================================================
+.. plan_changes.rst   changes to the channel plan made in design
+.. ============================================================================
+
+==============================
+gorse-probe changes to the plan
+==============================
+
+1. Changes
+==========
+
+The first-cut schematic departs from the plan in the points below. Each gives
+what the plan said, what is built, and why. Figures are from the schematic at
+tt (1.8 V, 25 C) unless a corner is named.
+
+.. list-table:: Plan changes
+   :header-rows: 1
+   :widths: 5 28 33 34
+
+   * - Id
+     - Plan
+     - Built
+     - Reason
+   * - P1
+     - Cascoded pfet_01v8 mirror units, cascode gate PC near 0.1 V at
+       slow_cold.
+     - Mirror units are pfet_01v8 W=14 L=10. Their cascodes are
+       pfet_01v8_lvt W=14 L=2. PC is a narrow lvt pfet diode (W=1 L=4) fed
+       with 1 x I_B: 0.94 V at tt, 0.68 V at slow_cold, 0.60 V at ss, -40 C,
+       1.62 V with low resistors, 1.20 V at fast_hot.
+     - A pfet_01v8 cascode needs VSG near 1.3 V at ss, -40 C, so PC would sit
+       near 0.1 V, or 0.04 V with low resistors, where its nfet sink stops
+       working. Each mirror unit keeps 0.19 V to 0.39 V across it against a
+       Vdsat of 0.11 V to 0.21 V.
+   * - P2
+     - One resistor unit near 6 um wide for every resistor of the transfer.
+     - The unit is res_high_po W=5.73 L=46.35 (2.70 kOhm at 25 C). R1 is 8
+       units (4 units common in probe_trim, and eight emitter legs of 32
+       units). The slope step is 10 units in parallel. R_foot is 12 units and
+       R_base is 8 units plus 4 steps, so G = 4 x (12 + 8.4 + 1.6) / 8 = 11.0.
+     - Unit counts set every ratio. R_foot grew from 11 to 12 units because
+       11 left the foot at 0.204 V at slow_cold, OFFSET = 0. I_U is about
+       58 nA instead of 63 nA, and the offset step is 1.897 mV.
+   * - P3
+     - The reference leg forces VEB1 across R_Z with a one-stage amplifier.
+     - As planned, with an nfet_lvt pair of about 70 nA tail, 64 leg units
+       equal to the DAC's CTAT pfet (W=1 L=20), R_Z of 135 units and 3.2 pF
+       of MIM from PZ to VDD. A start-up device pulls PZ down with about
+       1 uA while Z sits below an lvt threshold, and lets go once the leg
+       carries about half its current.
+     - PZ carries about 19 pF of gate, rises with VDD at power-up, and the
+       70 nA amplifier alone needed about 100 us to pull it down, which
+       failed startup_settle at slow_cold and fast_hot.
+   * - P4
+     - Beta-multiplier reference with a start-up branch.
+     - The start-up device pulls PB to ground, not into NB, while its sense
+       node is high.
+     - At ss, -40 C a trickle lifts NB to 0.5 V. A kick into NB then had
+       only 0.6 V of gate drive and the reference took 50 us to start.
+   * - P5
+     - OTA tail from the bias lines.
+     - The OTA tail runs from its own wide weak-inversion pfet diode fed by
+       one NB copy, with a 2 x I_B tail. The load and output stage are
+       nfet_01v8_lvt.
+     - A W=2 L=4 PB copy needs about 0.3 V and the tail has 0.2 V at
+       slow_cold. A plain nfet load left the pair 0.18 V at fast_hot.
+   * - P6
+     - Buffer with a pfet_01v8_lvt pair.
+     - The buffer pair's n-well is on VDD, not on its source. The buffer
+       draws 9 uA, not 20 uA.
+     - With the well on its source, the pair's gate-to-well capacitance
+       coupled the tail into IN through the tap tree and cost 10 degrees.
+       0.25 V is left across the tail at 1.62 V, 125 C, 0.87 V in.
+   * - P7
+     - Core start-up in probe_ota releases fully in operation.
+     - As planned, sensing node A with a gate only.
+     - The core also starts without it, because leakage puts VA above VB and
+       the OTA pulls VG down. The planted fault that removes it is therefore
+       not caught, and stands on the pending list.
+   * - P8
+     - Temperature sweeps with .dc TEMP.
+     - Sweeps use 15 C steps from -40 C to 125 C (12 points).
+     - Under the kit's ngspice set-up every point of the channel's sweep
+       restarts with gmin stepping, about 3 s a point.

@@ -1,0 +1,100 @@
+# gorse-probe
+
+gorse-probe is a hot-spot temperature sensor IP for SKY130. It is placed beside the power stage of an automotive gate driver and drives the chip's ADC with a voltage proportional to absolute temperature, 2.000 mV/K (596.3 mV at 25 C), from a 1.62 V to 1.98 V supply over -40 C to 125 C. Two 5-bit codes on static pins trim its slope and offset after two readings, at 25 C and 105 C.
+
+The voltage comes from the delta-VBE of nine pnp_05v5 W3p40L3p40 units at equal currents, one alone (Q1) and eight in parallel (Q2), each Q2 unit with its own emitter leg. A two-stage OTA forces Q1's emitter and the top of R1 to one voltage, so R1 carries a PTAT current. A cascoded mirror copies four times that current into a tapped res_high_po string. A transmission-gate tree picks one of 32 taps for slope, and a signed pfet current DAC into the foot resistor sets the offset. A two-stage Miller follower drives the tap onto VOUT and its 10 pF load. The channel contains no synthesised logic.
+
+## 1. Block diagram
+
+The five blocks and the nets between them are shown below.
+
+```
+                 PB, NB (bias to every amplifier)
+   +------------------+        +--------------+   VG    +---------------------------+
+   | probe_bias       |------->| probe_ota    |-------->| probe_core                |
+   | beta multiplier, |        | two-stage,   |<-- A ---| Q1 + 8 x Q2 with legs,    |
+   | start-ups, PC,   |<-- A ------------------------- -| cascoded mirror units     |
+   | reference leg    |        | core start-up|<-- DB --| (2 A, 2 B, 8 output)      |
+   +--------+---------+        +--------------+         +--+-------+------+---------+
+            | PZ                                          DB       E      DO
+            v                                              v       v      v
+   +---------------------------------------------------------------------------+
+   | probe_trim   common half of R1, 32-tap string, foot resistor, tap tree,   |<-- SLOPE0..4
+   |              code inverters, offset DAC (PZ and VG halves), mid-scale sink|<-- OFFSET0..4
+   +-----------------------------------------------------------------+---------+
+                                                                      | TAP
+                                        +--------------+              |
+                                        | probe_buffer |<-------------+
+                                        | follower     |--------> VOUT, 10 pF
+                                        +--------------+
+```
+
+## 2. Ports
+
+The top subcircuit `gorse_probe` in `spice/gorse_probe.spice` has these ports, in this order.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V |
+| VSS | ground | substrate, pnp collectors and bases |
+| VOUT | output | 2.000 mV/K x T_K into the ADC, 10 pF load |
+| SLOPE0 to SLOPE4 | input, static | slope code, LSB first, untrimmed value 16 |
+| OFFSET0 to OFFSET4 | input, static | offset code, LSB first, untrimmed value 16 |
+
+## 3. Results
+
+The table gives the figures of the schematic, every block at transistor level with estimated wire loads, from `signoff sim signoff/gorse_probe.toml BENCH --corner CORNER` runs (`make BENCH CORNER=CORNER`). The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.43 C | 0.41 C | 0.74 C | transfer |
+| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 9.39 C | | | untrimmed |
+| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.67 C | | 0.46 C | trim |
+| Slope span down / up | -6 % / +6 % | -7.27 / +6.81 % | -7.26 / +6.80 % | -7.27 / +6.82 % | span |
+| Offset span down / up | -12 C / +12 C | -15.18 / +14.24 C | -14.98 / +14.05 C | -14.93 / +14.00 C | span |
+| Settling after a 10 us ramp to 1.62 V | 50 us | 29.5 us | 31.0 us | 27.3 us | startup |
+| Settling after a 1 ms ramp to 1.62 V | 1050 us | 1002.5 us | 1003.4 us | 1001.5 us | startup_slow |
+| Core loop phase margin | 50 deg | 61.2 deg | 65.0 deg | 55.2 deg | loop |
+| Buffer phase margin through the tap tree | 50 deg | 74.8 deg | 80.1 deg | 66.3 deg | buffer |
+| Reference-leg phase margin | 50 deg | 65.7 deg | 62.0 deg | 72.7 deg | reference |
+| Offset step and DAC shape m at -40 / 125 C | 3 % / +-0.15 | 1.898 mV, +0.04 / -0.01 | 1.904 mV, +0.06 / +0.02 | 1.886 mV, +0.02 / -0.04 | reference |
+| Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 42.8 uA | | | idd |
+
+A blank cell was not run for this table. The whole sign-off, every row at every locked corner, is `make test`; its verdict and table are in `build/signoff/gorse_probe/`.
+
+## 4. Getting started
+
+Two commands do everything on a fresh machine of this kind, from the project's root:
+
+```
+make demo        # the untrimmed channel at tt, VOUT and the reading from -40 C to 125 C
+bash .ci/run     # installs what is missing, then runs make test
+```
+
+`make test` runs the Tcl unit tests (trim procedure and phase-margin reader), then `signoff run` on every configuration in `signoff/`, and repeats the unit tests' count last.
+
+| Target | What it does |
+|---|---|
+| `make demo` | untrimmed transfer at typical, printed as a table |
+| `make unit` | Tcl unit tests |
+| `make BENCH CORNER=c` | one bench at one corner, for design work (BENCH is transfer, untrimmed, span, startup, startup_slow, loop, buffer, reference, idd or trim) |
+| `make signoff` | the full sign-off of `signoff/gorse_probe.toml` |
+| `make crossings` | each block's shortest bench at the corner crossings, outside CI |
+
+## 5. Sign-off
+
+The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Today the verdict is `SIGNOFF OPEN`: every item that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml`.
+
+The trim bench (`benches/trim.tcl`) drives one ngspice process through a pipe, so that the readings at 25 C and 105 C and the sweeps at 1.62 V, 1.8 V and 1.98 V share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`.
+
+## 6. Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | one SPICE subcircuit a block, and the top |
+| `benches/` | ngspice decks, the Tcl trim bench and the phase-margin reader |
+| `trim/trim.tcl` | the production trim procedure |
+| `tests/` | Tcl unit tests; `tests/cases/faults/` holds the planted faults |
+| `signoff/` | sign-off configuration, locked limits, pending list, crossings |
+| `doc/design_review.rst` | review findings and the runs that cover them |
+| `doc/failures.rst` | design failures met, with cause and fix |
