@@ -63,6 +63,13 @@ schematic at the corner named.
    settled at 74 us. The device now pulls PB to ground, and the channel
    settles at 31 us there.
 
+1.10 Untrimmed spread wider than the budget
+   Over 40 mismatch samples at tt the untrimmed reading at 25 C has a sigma of
+   4.7 C against the plan's 2.6 C, and the worst sample reads 9.39 C off
+   against the 10 C limit. At slow_cold one of 40 samples needed OFFSET = 31.
+   Every sample still trims to within 2.34 C. The cause is not isolated yet;
+   the OTA's offset, load pair included, is the first suspect. This is open.
+
 2. Trim network and reference leg
 =================================
 

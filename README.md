@@ -49,7 +49,9 @@ The table gives the figures of the schematic, every block at transistor level wi
 |---|---|---|---|---|---|
 | Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.43 C | 0.41 C | 0.74 C | transfer |
 | Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 9.39 C | | | untrimmed |
-| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.67 C | | 0.46 C | trim |
+| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.67 C | 0.76 C | 0.46 C | trim |
+| Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 2.34 C) | | trim |
+| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | | 0.21 C | | trim |
 | Slope span down / up | -6 % / +6 % | -7.27 / +6.81 % | -7.26 / +6.80 % | -7.27 / +6.82 % | span |
 | Offset span down / up | -12 C / +12 C | -15.18 / +14.24 C | -14.98 / +14.05 C | -14.93 / +14.00 C | span |
 | Settling after a 10 us ramp to 1.62 V | 50 us | 29.5 us | 31.0 us | 27.3 us | startup |
