@@ -92,7 +92,8 @@ part stands on the pending list in ``signoff/pending``.
        base-current difference.
      - minor
      - G is fitted from the simulated dVBE, and the resistor unit is 5.73 um
-       wide.
+       wide. The OTA pair is 3000 um^2 a side in separate fingers, because
+       the first cut's fingered pair took a single mismatch draw.
      - ``mismatch_before_trim`` over 40 samples at tt.
    * - R10
      - A DAC fault on bits 0 and 1 could not fail the span rows.
@@ -136,8 +137,10 @@ part stands on the pending list in ``signoff/pending``.
      - The OTA's gain and CMRR set the supply term, and the plan gave
        neither.
      - serious
-     - Gain near 84 dB and CMRR above 89 dB at the locked corners in the
-       front-end block bench.
+     - In the channel the OTA gain is 82.1 dB at tt and 82.5 dB at
+       fast_hot but 79.4 dB at slow_cold, short of the 80 dB target, and
+       the CMRR is 86 dB or more. The shortfall is open (see
+       ``doc/failures.rst``).
      - ``loop`` bench's ``ota_gain_db`` and ``ota_cmrr_db``, and
        ``supply_shift``.
    * - R17

@@ -63,12 +63,29 @@ schematic at the corner named.
    settled at 74 us. The device now pulls PB to ground, and the channel
    settles at 31 us there.
 
-1.10 Untrimmed spread wider than the budget
-   Over 40 mismatch samples at tt the untrimmed reading at 25 C has a sigma of
-   4.7 C against the plan's 2.6 C, and the worst sample reads 9.39 C off
-   against the 10 C limit. At slow_cold one of 40 samples needed OFFSET = 31.
-   Every sample still trims to within 2.34 C. The cause is not isolated yet;
-   the OTA's offset, load pair included, is the first suspect. This is open.
+1.10 Untrimmed spread from the OTA offset
+   The first CI run failed mismatch_before_trim: 18.8 C at tt, sample 37, two
+   of 40 samples past 10 C. That sample had 3.2 mV between A and B. Under the
+   kit's set-up a device with nf fingers takes one mismatch draw scaled to a
+   single finger's area, so the 10-finger pair matched like 150 um^2, not
+   1500 um^2. Attempts, each over 40 samples at tt:
+
+   1. Pair and load drawn as separate fingers (10 and 2 a side): sigma of the
+      reading 5.1 C, worst 11.0 C, three samples out. The kit's pair of
+      W = 30, L = 5 lvt pfets differs by 1.26 mV sigma.
+   2. Twenty pair fingers and four load fingers a side, with the output nfet
+      doubled to keep its current density: sigma 3.3 C, worst 8.02 C, met.
+      The pair's gate capacitance on A and B then cut the loop margin to
+      48.9 degrees at tt and 40.2 degrees at fast_hot.
+   3. The Miller capacitor went from 6.5 pF to 9.8 pF, which moves the
+      crossover to 176 kHz: 64.0, 68.2 and 57.5 degrees at tt, slow_cold
+      and fast_hot. The DC point, and so the spread, is unchanged.
+
+1.11 OTA gain short of the plan at slow_cold
+   After 1.10 the OTA's in-loop gain is 79.4 dB at slow_cold, against the
+   plan's 80 dB for a supply term under 0.2 C. It is 82.1 dB at tt and
+   82.5 dB at fast_hot. No locked row uses it. The measured supply shift after
+   trim is 0.21 C, which misses only the 0.1 C stretch row. This is open.
 
 2. Trim network and reference leg
 =================================

@@ -61,9 +61,14 @@ tt (1.8 V, 25 C) unless a corner is named.
      - OTA tail from the bias lines.
      - The OTA tail runs from its own wide weak-inversion pfet diode fed by
        one NB copy, with a 2 x I_B tail. The load and output stage are
-       nfet_01v8_lvt.
+       nfet_01v8_lvt. The pair is 20 separate W=30 L=5 fingers a side
+       (3000 um^2) and the load 4 fingers a side, with a 9.8 pF Miller
+       capacitor.
      - A W=2 L=4 PB copy needs about 0.3 V and the tail has 0.2 V at
-       slow_cold. A plain nfet load left the pair 0.18 V at fast_hot.
+       slow_cold. A plain nfet load left the pair 0.18 V at fast_hot. A
+       fingered pair takes one mismatch draw, and 1500 um^2 left the worst
+       untrimmed sample at 11 C; the larger pair loads A and B, so the
+       crossover was lowered to keep the margin.
    * - P6
      - Buffer with a pfet_01v8_lvt pair.
      - The buffer pair's n-well is on VDD, not on its source. The buffer

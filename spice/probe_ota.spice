@@ -17,20 +17,67 @@ xt   T   TB  VDD VDD sky130_fd_pr__pfet_01v8     w=80  l=4  nf=4       ad=11.6 a
 * Input pair and load
 * ------------------------------------------------------------------------------
 * n-well on the common source T
-xp1  D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=300 l=5  nf=10      ad=43.5 as=52.2 pd=302.9 ps=363.5  $ W/L 60, 1500 um^2, low inversion for headroom and offset
-xp2  D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=300 l=5  nf=10      ad=43.5 as=52.2 pd=302.9 ps=363.5  $ matched to xp1
-xn1  D1  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30  l=6  nf=2       ad=4.35 as=8.7  pd=30.58 ps=61.16  $ lvt and wide, low VGS keeps pair VSD at fast_hot
-xn2  D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30  l=6  nf=2       ad=4.35 as=8.7  pd=30.58 ps=61.16  $ matched to xn1
+* Each side is twenty separate W=30 fingers, because one device with nf
+* fingers takes a single mismatch draw scaled to one finger's area. The
+* offset sets most of the untrimmed spread at 5.6 C per mV.
+xp1a D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58  $ W/L 120 a side in all, 3000 um^2 for 0.28 mV sigma, low inversion
+xp1b D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1c D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1d D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1e D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1f D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1g D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1h D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1i D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1j D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1k D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1l D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1m D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1n D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1o D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1p D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1q D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1r D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1s D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp1t D1  INN T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2a D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2b D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2c D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2d D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2e D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2f D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2g D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2h D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2i D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2j D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2k D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2l D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2m D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2n D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2o D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2p D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2q D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2r D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2s D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xp2t D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
+xn1a D1  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58  $ lvt and wide, low VGS keeps pair VSD at fast_hot
+xn1b D1  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn1c D1  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn1d D1  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn2a D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn2b D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn2c D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn2d D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-xo   OUT D2  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=172 l=4  nf=16      ad=24.9 as=28.1 pd=182.3 ps=205.3  $ balances xop's 8.1 x I_B, so A - B stays near 0; pulls VG to 0.2 V
+xo   OUT D2  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=344 l=4  nf=32      ad=49.9 as=51.4 pd=364.6 ps=375.2 $ balances xop's 8.1 x I_B against the doubled load, so A - B stays near 0; pulls VG to 0.2 V
 xop  OUT PB  VDD VDD sky130_fd_pr__pfet_01v8     w=16  l=4  nf=8       ad=2.32 as=2.9  pd=18.32 ps=22.9   $ 8 x I_B
 
 * Miller capacitor with a series resistor of six units, which moves the zero
 * into the left half-plane near 2.5 MHz for phase lead at the loop crossover.
-xcc  D2  CZ  sky130_fd_pr__cap_mim_m3_1 w=57 l=57                                                          $ about 6.5 pF, crossover near 250 kHz with loop factor 0.5
+xcc  D2  CZ  sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                          $ about 9.8 pF, crossover near 180 kHz below the A and B poles of the wide pair
 xrz1 CZ  RZ1 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 xrz2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 xrz3 RZ2 RZ3 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
