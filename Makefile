@@ -25,6 +25,7 @@ demo:
 test:
 	@mkdir -p build
 	@tclsh tests/all.tcl | tee build/unit.log; test $${PIPESTATUS[0]} -eq 0
+	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@tail -n 1 build/unit.log
 

@@ -160,3 +160,9 @@ schematic at the corner named.
    The first span bench stopped with a heap-corruption abort. It stopped after
    the readings vector, which had the name of the node ``vout``, was renamed
    and an empty list variable was removed.
+
+4.6 CI over its 30 minute target
+   The full run of ``bash .ci/run`` took 31 minutes with the first cut and
+   38 minutes after the OTA change of 1.10, on 8 cores. Most of it is the trim
+   bench's 43 runs, each sweep point paying for gmin stepping (4.3). This is
+   open.

@@ -43,26 +43,38 @@ The top subcircuit `gorse_probe` in `spice/gorse_probe.spice` has these ports, i
 
 ## 3. Results
 
-The table gives the figures of the schematic, every block at transistor level with estimated wire loads, from `signoff sim signoff/gorse_probe.toml BENCH --corner CORNER` runs (`make BENCH CORNER=CORNER`). The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16.
+The table gives the figures of the schematic, every block at transistor level with estimated wire loads, from the sign-off run of commit aebb7d1 (`bash .ci/run` in a clean clone, which runs `signoff run signoff/gorse_probe.toml`). The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.43 C | 0.41 C | 0.74 C | transfer |
-| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 9.39 C | | | untrimmed |
-| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.67 C | 0.76 C | 0.46 C | trim |
-| Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 2.34 C) | | trim |
-| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | | 0.21 C | | trim |
+| Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.45 C | | | transfer |
+| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 8.02 C | | | untrimmed |
+| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.56 C | 0.77 C | 0.46 C | trim |
+| Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 1.17 C) | | trim |
 | Slope span down / up | -6 % / +6 % | -7.27 / +6.81 % | -7.26 / +6.80 % | -7.27 / +6.82 % | span |
 | Offset span down / up | -12 C / +12 C | -15.18 / +14.24 C | -14.98 / +14.05 C | -14.93 / +14.00 C | span |
-| Settling after a 10 us ramp to 1.62 V | 50 us | 29.5 us | 31.0 us | 27.3 us | startup |
-| Settling after a 1 ms ramp to 1.62 V | 1050 us | 1002.5 us | 1003.4 us | 1001.5 us | startup_slow |
-| Core loop phase margin | 50 deg | 61.2 deg | 65.0 deg | 55.2 deg | loop |
-| Buffer phase margin through the tap tree | 50 deg | 74.8 deg | 80.1 deg | 66.3 deg | buffer |
+| Settling after a 10 us ramp to 1.62 V | 50 us | 30.3 us | 33.2 us | 27.3 us | startup |
+| Settling after a 1 ms ramp to 1.62 V | 1050 us | 1002.4 us | 1004.5 us | 1001.5 us | startup_slow |
+| Core loop phase margin | 50 deg | 64.0 deg | 68.2 deg | 57.5 deg | loop |
+| Buffer phase margin through the tap tree | 50 deg | 74.7 deg | 80.1 deg | 66.3 deg | buffer |
 | Reference-leg phase margin | 50 deg | 65.7 deg | 62.0 deg | 72.7 deg | reference |
-| Offset step and DAC shape m at -40 / 125 C | 3 % / +-0.15 | 1.898 mV, +0.04 / -0.01 | 1.904 mV, +0.06 / +0.02 | 1.886 mV, +0.02 / -0.04 | reference |
 | Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 42.8 uA | | | idd |
+| Error after trim at typical (stretch) | 1.0 C | 0.56 C | | | trim |
+| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.23 C | 0.23 C | 0.22 C | trim |
 
-A blank cell was not run for this table. The whole sign-off, every row at every locked corner, is `make test`; its verdict and table are in `build/signoff/gorse_probe/`.
+The same run printed these supporting figures.
+
+| Figure | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| dVBE at 25 C | 54.10 mV | | | transfer |
+| Output-to-branch-B current ratio at -40 C / 125 C | 4.0012 / 3.9996 | | | transfer |
+| Output-to-branch-B current ratio at 1.62 V / 1.98 V | 4.0002 / 4.0002 | | | transfer |
+| OTA gain / CMRR in the loop | 82.1 / 111.9 dB | 79.4 / 101.1 dB | 82.5 / 86.1 dB | loop |
+| OTA tail / pair VSD | 0.74 / 0.67 V | 0.25 / 0.92 V | 1.36 / 0.30 V | loop |
+| Offset step I_U R_foot | 1.898 mV | 1.904 mV | 1.886 mV | reference |
+| DAC shape m, -40 to 25 C / 25 to 125 C | +0.04 / -0.01 | +0.06 / +0.03 | +0.02 / -0.04 | reference |
+
+The stretch supply shift (0.23 C against 0.1 C) and the OTA gain at slow_cold (79.4 dB against the plan's 80 dB) are open. The gradient and model rows have no bench yet. Every open item is listed in `signoff/pending`.
 
 ## 4. Getting started
 
