@@ -180,7 +180,8 @@ Both held for the plan.
        61.3 degrees, tail VSD 0.196 V, OTA gain 82.1 dB, buffer margin
        72.7 degrees, offset span -14.5 C and +13.6 C, start-up 29.6 us, all
        from ``signoff sim signoff/crossings/crossings.toml`` on the
-       schematic.
+       schematic before the OTA pair change of ``doc/failures.rst`` 1.10.
+       The crossing has not been rerun since (pending ``crossing_runs``).
    * - C2
      - A model compared only at the corner's own temperature, supply and
        codes 16 passes with a reversed OFFSET sign or no supply term.
