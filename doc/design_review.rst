@@ -176,12 +176,12 @@ Both held for the plan.
      - The cascodes are pfet_01v8_lvt, so PC is 0.60 V at ss, -40 C,
        1.62 V, low resistors, with 0.23 V across each mirror unit (its
        Vdsat is 0.13 V) and 0.20 V across the beta-multiplier units.
-     - Crossing run ``ss_cold_lowres`` (``make crossings``): loop margin
-       61.3 degrees, tail VSD 0.196 V, OTA gain 82.1 dB, buffer margin
-       72.7 degrees, offset span -14.5 C and +13.6 C, start-up 29.6 us, all
-       from ``signoff sim signoff/crossings/crossings.toml`` on the
-       schematic before the OTA pair change of ``doc/failures.rst`` 1.10.
-       The crossing has not been rerun since (pending ``crossing_runs``).
+     - Crossing run ``ss_cold_lowres`` (``make crossings``), with
+       ``signoff sim signoff/crossings/crossings.toml`` on the schematic.
+       On the final design: loop margin 64.1 degrees, tail VSD 0.228 V,
+       OTA gain 80.5 dB, start-up 30.7 us. Before the OTA pair change of
+       ``doc/failures.rst`` 1.10, and not rerun since: buffer margin
+       72.7 degrees, offset span -14.5 C and +13.6 C.
    * - C2
      - A model compared only at the corner's own temperature, supply and
        codes 16 passes with a reversed OFFSET sign or no supply term.
