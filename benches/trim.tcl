@@ -23,6 +23,11 @@ set corner_vdd $::env(SIGNOFF_VDD)
 set supplies {1.62 1.8 1.98}
 set trim_temps {25 105}
 
+# sweep from -40 C to 125 C, both ends included
+set sweep_step 27.5
+set sweep_rows [expr {int(round(165.0 / $sweep_step)) + 1}]
+set sweep_last [expr {$sweep_rows - 1}]
+
 # core current check, volts across the common half of R1
 set core_floor 5e-3
 
@@ -172,7 +177,7 @@ puts "predicted_error_c = [format %.4f [dict get $result peak_error_c]]"
 set peak 0.0
 foreach supply $supplies {
     set_pins $supply $slope $offset
-    set data [sweep "dc temp -40 125 27.5" $probes 7]
+    set data [sweep "dc temp -40 125 $sweep_step" $probes $sweep_rows]
     check_core $data 3 "at $supply V"
     set worst($supply) 0.0
     set index 0
@@ -192,11 +197,10 @@ close $log
 
 set low [lindex $supplies 0]
 set high [lindex $supplies end]
-# rows 0 and 6 of each sweep are -40 C and 125 C
-set ends_ok [expr {abs($errors($low,0)) <= 2.5 && abs($errors($low,6)) <= 2.5}]
+set ends_ok [expr {abs($errors($low,0)) <= 2.5 && abs($errors($low,$sweep_last)) <= 2.5}]
 
 set shift 0.0
-for {set index 0} {$index < 7} {incr index} {
+for {set index 0} {$index < $sweep_rows} {incr index} {
     set shift [expr {max($shift, abs($errors($high,$index) - $errors($low,$index)))}]
 }
 
