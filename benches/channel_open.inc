@@ -1,9 +1,11 @@
 * ==============================================================================
 * channel_open.inc   channel copy with loop-break probes
 * ==============================================================================
-* Same blocks and nets as gorse_probe, with a Tian probe in each feedback loop.
-* Every probe is zero at DC, and each bench checks that this copy sits at the
-* operating point of the real top before it reads a loop.
+* Same blocks and nets as gorse_probe, with a Tian probe in each feedback loop
+* and a 0 V sense source in the core's DB and DO ports. Every probe is zero at
+* DC, and each bench checks that this copy sits at the operating point of the
+* real top before it reads a loop or a current. Currents are read at the core's
+* ports because an extracted core keeps net names but not device names.
 
 .subckt gorse_probe_open VDD VSS VOUT SLOPE0 SLOPE1 SLOPE2 SLOPE3 SLOPE4
 + OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4
@@ -13,11 +15,15 @@ xrefamp Z A PZ_AMP NB VDD VSS                         probe_reference_amp
 xrefleg PZ Z VDD VSS                                  probe_reference_leg
 xrefkick PZ Z PB VDD VSS                              probe_reference_kick
 cref_pz PZ VSS 30f
-xcore   VG A DB E DO PC VDD VSS                       probe_core
+xcore   VG A DB_CORE E DO_CORE PC VDD VSS             probe_core
 xota    DB_OTA A_OTA OTA_OUT NB PB VDD VSS            probe_ota
 xtrim   DB E DO VG PZ TAP PB NB SLOPE0 SLOPE1 SLOPE2 SLOPE3 SLOPE4
 +       OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 VDD VSS probe_trim
 xbuffer TAP BUFFER_FB VOUT NB PB VDD VSS              probe_buffer_amp
+
+* core port currents
+vsense_db     DB_CORE DB   dc 0
+vsense_do     DO_CORE DO   dc 0
 
 * input leads for the common-mode test
 vcm_b         DB_OTA DB    dc 0 ac 0

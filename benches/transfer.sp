@@ -5,13 +5,14 @@
 
 .param slope=16 offset=16
 .include benches/channel.inc
+.include benches/channel_open.inc
 .option num_threads=1
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 .control
-save v(vout) v(tj) v(xdut.db) v(xdut.e) v(xdut.a) v(xdut.xcore.e1)
+save v(vout) v(tj) v(xdut.db) v(xdut.e) v(xdut.a) v(xdut.xcore.e1) v(vout_open) i(v.xopen.vsense_do) i(v.xopen.vsense_db)
 op
 let core = v(xdut.db) - v(xdut.e)
 if core < 5m
@@ -47,21 +48,31 @@ echo "dvbe_25_mv = $&dvbe_25"
 * ------------------------------------------------------------------------------
 * Output mirror ratio at the ends and at both supplies
 * ------------------------------------------------------------------------------
-* Device currents are read after single-point runs, because saving them
-* during the sweep sent every point through gmin stepping and moved VOUT by
-* 0.6 mV.
+* The currents come from the sense sources in the core's DO and DB ports of
+* the probed copy, since an extracted core has no device names to probe.
 
-dc temp -40 -40 1
-let ratio_cold = (@m.xdut.xcore.xo1.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo2.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo3.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo4.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo5.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo6.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo7.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo8.xm.msky130_fd_pr__pfet_01v8[id]) / (@m.xdut.xcore.xb1.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xb2.xm.msky130_fd_pr__pfet_01v8[id])
+dc temp -40 125 165
+let copy_error = vecmax(abs(v(vout_open) - v(vout)))
+if copy_error > 20u
+  echo "transfer: probed copy sits $&copy_error V away from the top"
+  quit 1
+end
+let ratio = i(v.xopen.vsense_do) / i(v.xopen.vsense_db)
+let ratio_cold = ratio[0]
+let ratio_hot = ratio[1]
 echo "ratio_m40 = $&ratio_cold"
-dc temp 125 125 1
-let ratio_hot = (@m.xdut.xcore.xo1.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo2.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo3.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo4.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo5.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo6.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo7.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo8.xm.msky130_fd_pr__pfet_01v8[id]) / (@m.xdut.xcore.xb1.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xb2.xm.msky130_fd_pr__pfet_01v8[id])
 echo "ratio_125 = $&ratio_hot"
-dc vsupply 1.62 1.62 1
-let ratio_low = (@m.xdut.xcore.xo1.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo2.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo3.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo4.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo5.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo6.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo7.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo8.xm.msky130_fd_pr__pfet_01v8[id]) / (@m.xdut.xcore.xb1.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xb2.xm.msky130_fd_pr__pfet_01v8[id])
+
+dc vsupply 1.62 1.98 0.36
+let copy_error = vecmax(abs(v(vout_open) - v(vout)))
+if copy_error > 20u
+  echo "transfer: probed copy sits $&copy_error V away from the top"
+  quit 1
+end
+let ratio = i(v.xopen.vsense_do) / i(v.xopen.vsense_db)
+let ratio_low = ratio[0]
+let ratio_high = ratio[1]
 echo "ratio_1v62 = $&ratio_low"
-dc vsupply 1.98 1.98 1
-let ratio_high = (@m.xdut.xcore.xo1.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo2.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo3.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo4.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo5.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo6.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo7.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xo8.xm.msky130_fd_pr__pfet_01v8[id]) / (@m.xdut.xcore.xb1.xm.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xb2.xm.msky130_fd_pr__pfet_01v8[id])
 echo "ratio_1v98 = $&ratio_high"
 .endc
 .end
