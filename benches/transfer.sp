@@ -19,6 +19,11 @@ if core < 5m
   echo "transfer: core current missing at the operating point"
   quit 1
 end
+let copy_error = abs(v(vout_open) - v(vout))
+if copy_error > 20u
+  echo "transfer: probed copy sits $&copy_error V away from the top"
+  quit 1
+end
 
 * ------------------------------------------------------------------------------
 * Temperature sweep at the corner supply
