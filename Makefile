@@ -8,8 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= transfer
 CORNER  ?= tt
 BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd trim
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit signoff sim $(BENCHES) crossings lock clean
+.PHONY: demo test unit signoff sim $(BENCHES) layout layout-png crossings lock clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -22,7 +23,7 @@ demo:
 # Tests: Tcl unit tests, then sign-off of every configuration
 # ------------------------------------------------------------------------------
 
-test:
+test: layout
 	@mkdir -p build
 	@tclsh tests/all.tcl | tee build/unit.log; test $${PIPESTATUS[0]} -eq 0
 	@echo "Open items (signoff/pending):"; cat signoff/pending
@@ -34,6 +35,20 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# Magic exits with 0 after a script error, so the GDS is checked instead.
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/probe_core.gds
+	$(MAGIC) layout/probe_core.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@test -s build/layout/probe_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
 
 # ------------------------------------------------------------------------------
 # One bench at one corner, for design work
