@@ -7,10 +7,10 @@ CONFIG  ?= signoff/gorse_probe.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= transfer
 CORNER  ?= tt
-BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd trim
+BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd trim gradient
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit signoff sim $(BENCHES) layout layout-png crossings lock clean
+.PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png crossings lock clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -54,24 +54,26 @@ layout-png: layout
 # One bench at one corner, for design work
 # ------------------------------------------------------------------------------
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+core: layout
+	signoff sim signoff/probe_core.toml core --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Corner crossings, outside CI
 # ------------------------------------------------------------------------------
 
-CROSSINGS        := ss_cold_lowres ss_hot ff_cold ff_hot_low_supply ff_highres
+CROSSINGS        := ss_cold_lowres,ss_hot,ff_cold,ff_hot_low_supply,ff_highres
 CROSSING_BENCHES := loop span buffer reference startup
+CROSSING_CORES   ?= 6
 
-crossings:
-	@mkdir -p build
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner | grep -v '^Not a sign-off'; \
-	done; done | tee build/crossings.log
+crossings: layout
+	set -o pipefail; signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  -j $(CROSSING_CORES) --out build/crossings 2>&1 | tee build/crossings.log
 
 lock:
 	signoff lock

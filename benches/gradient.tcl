@@ -245,7 +245,7 @@ proc ::gorse::gradient::Layout {root work layout} {
     close $out
 
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $script 2>@1 </dev/null} boxes_text]} {
+    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $script </dev/null 2>@1} boxes_text]} {
         Stop "magic failed on $layout: $boxes_text"
     }
     set extraction [file join $work probe_core_flat.ext]
@@ -329,7 +329,7 @@ proc ::gorse::gradient::main {} {
     puts $out ".end"
     close $out
 
-    if {[catch {exec ngspice -b $deck 2>@1 </dev/null} output]} {
+    if {[catch {exec ngspice -b $deck </dev/null 2>@1} output]} {
         set log [open [file join $work ngspice.log] w]
         puts $log $output
         close $log
