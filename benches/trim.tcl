@@ -18,15 +18,28 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SPICE_USERI
         fail "$name is not set"
     }
 }
-set work   $::env(SIGNOFF_DIR)
+set work       $::env(SIGNOFF_DIR)
 set corner_vdd $::env(SIGNOFF_VDD)
-set supplies {1.62 1.8 1.98}
+set supplies   {1.62 1.8 1.98}
 set trim_temps {25 105}
+set t_low      -40
+set t_high     125
 
-# sweep from -40 C to 125 C, both ends included
-set sweep_step 27.5
-set sweep_rows [expr {int(round(165.0 / $sweep_step)) + 1}]
-set sweep_last [expr {$sweep_rows - 1}]
+# signoff leaves SIGNOFF_SEED empty for a corner's nominal run
+if {![info exists ::env(SIGNOFF_SEED)]} {
+    fail "SIGNOFF_SEED is not set"
+}
+set seed $::env(SIGNOFF_SEED)
+if {$seed eq ""} {
+    set sample 0
+} elseif {[string is integer -strict $seed]} {
+    set sample 1
+} else {
+    fail "unparsed SIGNOFF_SEED '$seed'"
+}
+
+# temperature step of the corner sweeps
+set sweep_step 15.0
 
 # core current check, volts across the common half of R1
 set core_floor 5e-3
@@ -168,42 +181,68 @@ puts "code_end = [dict get $result on_end]"
 puts "predicted_error_c = [format %.4f [dict get $result peak_error_c]]"
 
 # ------------------------------------------------------------------------------
-# Sweeps with the trimmed codes
+# Errors with the trimmed codes
 # ------------------------------------------------------------------------------
-# Seven temperatures a supply: every point of a channel sweep restarts with
-# gmin stepping under the kit's set-up, and 43 runs of this bench must fit in
-# CI. The error is smooth in temperature, mostly its curvature.
+# Every temperature point of the channel restarts with gmin stepping under
+# the kit's set-up, about 3 s each. A mismatch sample is judged on the yield
+# alone, so it takes only the two ends at the lowest supply. The nominal run
+# sweeps every supply in 15 C steps.
 
-set peak 0.0
-foreach supply $supplies {
+proc errors_over {supply step} {
+    global slope offset probes t_low t_high
     set_pins $supply $slope $offset
-    set data [sweep "dc temp -40 125 $sweep_step" $probes $sweep_rows]
+    set rows [expr {int(round(($t_high - $t_low) / $step)) + 1}]
+    set data [sweep "dc temp $t_low $t_high $step" $probes $rows]
     check_core $data 3 "at $supply V"
-    set worst($supply) 0.0
-    set index 0
+    foreach row [list [lindex $data 0] [lindex $data end]] end [list $t_low $t_high] {
+        if {abs([lindex $row 2] - $end) > 1e-6} {
+            fail "sweep at $supply V ends at [lindex $row 2] C, not $end C"
+        }
+    }
+    set errors {}
     foreach row $data {
         lassign $row scale vout temp
-        set error [error_c $vout $temp]
-        set errors($supply,$index) $error
-        incr index
-        set peak [expr {max($peak, abs($error))}]
-        set worst($supply) [expr {max($worst($supply), abs($error))}]
+        lappend errors [error_c $vout $temp]
     }
-    puts "error_[string map {. v} $supply]_c = [format %.4f $worst($supply)]"
+    return $errors
+}
+
+proc peak {values} {
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return $largest
+}
+
+set low [lindex $supplies 0]
+if {$sample} {
+    set errors($low) [errors_over $low [expr {$t_high - $t_low}]]
+} else {
+    foreach supply $supplies {
+        set errors($supply) [errors_over $supply $sweep_step]
+    }
 }
 puts $spice "quit"
 catch {close $spice}
 close $log
 
-set low [lindex $supplies 0]
-set high [lindex $supplies end]
-set ends_ok [expr {abs($errors($low,0)) <= 2.5 && abs($errors($low,$sweep_last)) <= 2.5}]
-
-set shift 0.0
-for {set index 0} {$index < $sweep_rows} {incr index} {
-    set shift [expr {max($shift, abs($errors($high,$index) - $errors($low,$index)))}]
+set ends [list [lindex $errors($low) 0] [lindex $errors($low) end]]
+puts "end_error_c = [format %.4f [peak $ends]]"
+puts "within_2p5 = [expr {[peak $ends] <= 2.5}]"
+if {$sample} {
+    exit 0
 }
 
-puts "error_c = [format %.4f $peak]"
-puts "within_2p5 = $ends_ok"
-puts "supply_shift_c = [format %.4f $shift]"
+set worst 0.0
+foreach supply $supplies {
+    set worst [expr {max($worst, [peak $errors($supply)])}]
+    puts "error_[string map {. v} $supply]_c = [format %.4f [peak $errors($supply)]]"
+}
+set high [lindex $supplies end]
+set shifts {}
+foreach low_error $errors($low) high_error $errors($high) {
+    lappend shifts [expr {$high_error - $low_error}]
+}
+puts "error_c = [format %.4f $worst]"
+puts "supply_shift_c = [format %.4f [peak $shifts]]"
