@@ -3,8 +3,9 @@
 * idd.sp   settled supply current at full offset code
 * ==============================================================================
 
+* OFFSET = 31 puts fifteen DAC steps (+14.2 C) on the output.
 .param slope=16 offset=31
-.include benches/channel.inc
+.include benches/channel_powerup.inc
 .option num_threads=1
 
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -14,11 +15,14 @@ rsupply supply vdd 1
 save v(vout) v(tj) i(vsupply)
 tran 100n 300u 0 200n
 
-* a dead channel draws almost nothing, so check the reading first
+* A dead channel or DAC reference leg draws less, so the reading must first
+* lie within 1.5 C of the junction plus fifteen steps. A live channel missed
+* by 0.33 C and a dead reference leg by 7.8 C at tt.
 let final = v(vout)[length(v(vout)) - 1]
-let miss = abs(final / 2m - 273.15 - v(tj)[0])
-if miss > 15
-  echo "idd: channel not running, reading misses the junction by $&miss C"
+let miss = final / 2m - 273.15 - v(tj)[0] - 15 * 0.95
+echo "final_miss_c = $&miss"
+if abs(miss) > 1.5
+  echo "idd: final reading misses the junction by $&miss C"
   quit 1
 end
 

@@ -4,10 +4,9 @@
 * ==============================================================================
 
 * OFFSET = 24 puts eight DAC steps (+7.6 C) on the output, so the DAC's own
-* settling shows in VOUT. The 15 C window is taken about the junction plus
-* those nominal eight steps.
+* settling shows in VOUT.
 .param slope=16 offset=24
-.include benches/channel.inc
+.include benches/channel_powerup.inc
 .option num_threads=1
 
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -17,12 +16,16 @@ rsupply supply vdd 1
 save v(vout) v(tj)
 tran 50n 250u 0 100n
 
-* settle time only for a channel that reads its junction
+* final reading against the junction plus eight DAC steps
 let final = v(vout)[length(v(vout)) - 1]
 let reading = final / 2m - 273.15
-let miss = abs(reading - v(tj)[0] - 8 * 0.95)
+let miss = reading - v(tj)[0] - 8 * 0.95
 echo "final_reading_c = $&reading"
-if miss > 15
+echo "final_miss_c = $&miss"
+
+* A live channel missed by 0.83 C at most over the corners and crossings, and
+* a dead DAC reference leg by 2.5 C or more, so the window is 1.5 C.
+if abs(miss) > 1.5
   echo "startup: final reading misses the junction by $&miss C"
   quit 1
 end
