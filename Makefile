@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= transfer
 CORNER  ?= tt
 BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd trim gradient
+SIGNOFF_CORES := gorse_probe=6 probe_core=2
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png crossings lock clean
@@ -22,12 +23,22 @@ demo:
 # ------------------------------------------------------------------------------
 # Tests: Tcl unit tests, then sign-off of every configuration
 # ------------------------------------------------------------------------------
+# The configurations run side by side on their share of the cores, each into
+# its own log, which is printed with its run time once all have ended.
 
 test: layout
 	@mkdir -p build
 	@tclsh tests/all.tcl | tee build/unit.log; test $${PIPESTATUS[0]} -eq 0
 	@echo "Open items (signoff/pending):"; cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; pids=(); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cores=$$(tr ' ' '\n' <<< "$(SIGNOFF_CORES)" | sed -n "s/^$$name=//p"); \
+	  { time signoff run $$config -j $${cores:-1}; } > build/$$name.signoff.log 2>&1 & pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 	@tail -n 1 build/unit.log
 
 unit:
