@@ -61,18 +61,25 @@ echo "ota_gain_db = $&gain_db"
 * ------------------------------------------------------------------------------
 * CMRR with the loop closed
 * ------------------------------------------------------------------------------
-* A common-mode and a differential source in the OTA input leads see the same
-* loop, so the ratio of their responses at the OTA output is A_cm / A_dm.
+* One run drives the OTA input leads differentially and one in common mode, both
+* at 1 V. The post step solves the two runs for A_cm / A_dm from the lead
+* voltages and the OTA output, since both excitations see the same loop.
 
 alter @i.xopen.iloop_probe[acmag] = 0
 alter @v.xopen.vcm_b[acmag] = 0.5
 alter @v.xopen.vcm_a[acmag] = -0.5
 ac lin 1 10 10
 set differential = $curplot
+let lead_p = v(xopen.db_ota) - v(xopen.db)
+let lead_n = v(xopen.a_ota) - v(xopen.a)
 let response = v(xopen.ota_out)
-alter @v.xopen.vcm_a[acmag] = 0.5
+
+alter @v.xopen.vcm_b[acmag] = 1
+alter @v.xopen.vcm_a[acmag] = 1
 ac lin 1 10 10
-let cmrr = db({$differential}.response / v(xopen.ota_out))
-echo "ota_cmrr_db = $&cmrr"
+let lead_p = v(xopen.db_ota) - v(xopen.db)
+let lead_n = v(xopen.a_ota) - v(xopen.a)
+let response = v(xopen.ota_out)
+wrdata cmrr_ota.txt {$differential}.lead_p {$differential}.lead_n {$differential}.response lead_p lead_n response
 .endc
 .end

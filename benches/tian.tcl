@@ -155,14 +155,17 @@ proc ::gorse::tian::worst {files} {
 # Bench post step
 # ------------------------------------------------------------------------------
 # Reads every tian_*.txt that the deck wrote into its run folder and prints
-# each margin and the worst one as pm_deg.
+# each margin and the worst one as pm_deg. A cmrr_NAME.txt beside them is
+# printed as NAME_cmrr_db.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [file normalize [info script]]] cmrr.tcl]
     if {![info exists ::env(SIGNOFF_DIR)]} {
         puts stderr "tian: SIGNOFF_DIR is not set"
         exit 1
     }
     set files [lsort [glob -nocomplain -directory $::env(SIGNOFF_DIR) tian_*.txt]]
+    set cmrr_files [lsort [glob -nocomplain -directory $::env(SIGNOFF_DIR) cmrr_*.txt]]
     if {[catch {
         foreach file $files {
             lassign [::gorse::tian::margin $file] pm crossing
@@ -172,6 +175,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         lassign [::gorse::tian::worst $files] pm crossing
         puts [format "pm_deg = %.2f" $pm]
+
+        foreach file $cmrr_files {
+            lassign [::gorse::cmrr::measure $file] cmrr
+            set name [string range [file rootname [file tail $file]] 5 end]
+            puts [format "%s_cmrr_db = %.2f" $name $cmrr]
+        }
     } message]} {
         puts stderr $message
         exit 1
