@@ -72,7 +72,12 @@ xn2d D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=3
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-xo   OUT D2  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=344 l=4  nf=32      ad=49.9 as=51.4 pd=364.6 ps=375.2 $ balances xop's 8.1 x I_B against the doubled load, so A - B stays near 0; pulls VG to 0.2 V
+* xo sets D2 and with it the balance of the first stage. At fast_hot the pair
+* has only 0.3 V, where its output conductance changes steeply with VSD, so a
+* common-mode step turns any D2 - D1 into a differential current. Thirty
+* fingers put D2 within 1 mV of D1 there; thirty-two left it 4 mV low and the
+* CMRR at 80 dB.
+xo   OUT D2  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=322.5 l=4 nf=30     ad=46.8 as=49.9 pd=331.2 ps=353.3 $ balanced at fast_hot; pulls VG to 0.2 V
 xop  OUT PB  VDD VDD sky130_fd_pr__pfet_01v8     w=16  l=4  nf=8       ad=2.32 as=2.9  pd=18.32 ps=22.9   $ 8 x I_B
 
 * Miller capacitor with a series resistor of six units, which moves the zero
