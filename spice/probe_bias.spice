@@ -119,8 +119,8 @@ xm10 t5   NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4  ad=0.145  as=0.1
 
 .subckt probe_reference_leg PZ Z VDD VSS
 
-* 64 units, each equal to the CTAT half of one DAC unit
-xmz0   Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 64 units set 33 nA per DAC half; long L lowers gm
+* 57 units, each equal to the CTAT half of one DAC unit
+xmz0   Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 57 units set 34 nA per DAC half; long L lowers gm
 xmz1   Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmz2   Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmz3   Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -177,13 +177,6 @@ xmz53  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 xmz54  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmz55  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmz56  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmz57  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmz58  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmz59  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmz60  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmz61  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmz62  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmz63  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * R_Z, 135 units in series
 xrz0   Z     rz1   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35  $ 135 units, 2.1 uA, sets the CTAT share of I_U

@@ -38,15 +38,20 @@ xn O I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 xp O I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static code, twice the nfet
 .ends probe_trim_inv
 
-* DAC unit: CTAT half on PZ, PTAT half on VG, steered to OUT when ON is low
-.subckt probe_trim_dac_unit PZ VG ON OFF OUT DUMP VDD
-xc   s  PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal to one reference leg unit
-xt0  p1  VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=15.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four in series give 28 nA; W=1 keeps the narrow-width shift small
-xt1  p2  VG p1  VDD sky130_fd_pr__pfet_01v8 w=1 l=15.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2  p3  VG p2  VDD sky130_fd_pr__pfet_01v8 w=1 l=15.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3  s   VG p3  VDD sky130_fd_pr__pfet_01v8 w=1 l=15.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xon  OUT  ON  s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ saturated when on, so it also cascodes the unit
-xoff DUMP OFF s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ equal to xon, unit node stays put
+* PTAT half of a DAC unit, four lvt pfets in series
+.subckt probe_trim_ptat_half D G VDD
+xt0 p1 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=15.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt keeps PT high enough for the sink's cascode at ss, -40 C
+xt1 p2 G p1  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=15.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2 p3 G p2  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=15.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3 D  G p3  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=15.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends probe_trim_ptat_half
+
+* DAC unit: CTAT half on PZ, PTAT half on PT, steered to OUT when ON is low
+.subckt probe_trim_dac_unit PZ PT ON OFF OUT DUMP VDD
+xc   s    PZ  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal to one reference leg unit
+xp   s    PT  VDD     probe_trim_ptat_half                                               $ equal to one unit of the PTAT bank
+xon  OUT  ON  s   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ saturated when on, so it also cascodes the unit
+xoff DUMP OFF s   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ equal to xon, unit node stays put
 .ends probe_trim_dac_unit
 
 * ==============================================================================
@@ -172,45 +177,116 @@ xm3_1  l3_2   l3_3   l4_1   SLOPE3 SLOPE3_B VDD VSS probe_trim_mux
 
 xm4_0  l4_0   l4_1   TAP    SLOPE4 SLOPE4_B VDD VSS probe_trim_mux
 
+* ------------------------------------------------------------------------------
+* PTAT reference
+* ------------------------------------------------------------------------------
+* The PTAT half of every DAC unit is a copy of one unit of a bank that carries
+* one core mirror unit's current, so its share of I_P is set by the unit count
+* alone. A W=1 stack on VG tracked the W=14 mirror unit only to 8 % over the
+* process and resistor crossings. The copy is cascoded from a replica of PC so
+* that it sits at the mirror unit's own VSD, and the sink is a cascoded pair so
+* that its two sides see one VDS whatever PT does.
+xpcr  PCR PCR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58   $ equal to xpc in probe_bias
+xpcrn PCR NB  VSS VSS sky130_fd_pr__nfet_01v8     w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58   $ equal to xpcn in probe_bias
+xcopy SC  VG  VDD VDD sky130_fd_pr__pfet_01v8     w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ equal to one core mirror unit
+xcas  NC  PCR SC  VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2  ad=4.06 as=4.06 pd=28.58 ps=28.58  $ equal to its cascode
+xtk   NC  NC  K1  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtn   K1  NC  VSS VSS sky130_fd_pr__nfet_01v8     w=16 l=8  ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtc   PT  NC  K2  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ equal to xtk
+xts   K2  NC  VSS VSS sky130_fd_pr__nfet_01v8     w=16 l=8  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ equal to xtn
+
+* PTAT bank, 51 units wired as a diode
+xpb0  PT PT VDD probe_trim_ptat_half  $ 51 units set the PTAT share for m near 0
+xpb1  PT PT VDD probe_trim_ptat_half
+xpb2  PT PT VDD probe_trim_ptat_half
+xpb3  PT PT VDD probe_trim_ptat_half
+xpb4  PT PT VDD probe_trim_ptat_half
+xpb5  PT PT VDD probe_trim_ptat_half
+xpb6  PT PT VDD probe_trim_ptat_half
+xpb7  PT PT VDD probe_trim_ptat_half
+xpb8  PT PT VDD probe_trim_ptat_half
+xpb9  PT PT VDD probe_trim_ptat_half
+xpb10 PT PT VDD probe_trim_ptat_half
+xpb11 PT PT VDD probe_trim_ptat_half
+xpb12 PT PT VDD probe_trim_ptat_half
+xpb13 PT PT VDD probe_trim_ptat_half
+xpb14 PT PT VDD probe_trim_ptat_half
+xpb15 PT PT VDD probe_trim_ptat_half
+xpb16 PT PT VDD probe_trim_ptat_half
+xpb17 PT PT VDD probe_trim_ptat_half
+xpb18 PT PT VDD probe_trim_ptat_half
+xpb19 PT PT VDD probe_trim_ptat_half
+xpb20 PT PT VDD probe_trim_ptat_half
+xpb21 PT PT VDD probe_trim_ptat_half
+xpb22 PT PT VDD probe_trim_ptat_half
+xpb23 PT PT VDD probe_trim_ptat_half
+xpb24 PT PT VDD probe_trim_ptat_half
+xpb25 PT PT VDD probe_trim_ptat_half
+xpb26 PT PT VDD probe_trim_ptat_half
+xpb27 PT PT VDD probe_trim_ptat_half
+xpb28 PT PT VDD probe_trim_ptat_half
+xpb29 PT PT VDD probe_trim_ptat_half
+xpb30 PT PT VDD probe_trim_ptat_half
+xpb31 PT PT VDD probe_trim_ptat_half
+xpb32 PT PT VDD probe_trim_ptat_half
+xpb33 PT PT VDD probe_trim_ptat_half
+xpb34 PT PT VDD probe_trim_ptat_half
+xpb35 PT PT VDD probe_trim_ptat_half
+xpb36 PT PT VDD probe_trim_ptat_half
+xpb37 PT PT VDD probe_trim_ptat_half
+xpb38 PT PT VDD probe_trim_ptat_half
+xpb39 PT PT VDD probe_trim_ptat_half
+xpb40 PT PT VDD probe_trim_ptat_half
+xpb41 PT PT VDD probe_trim_ptat_half
+xpb42 PT PT VDD probe_trim_ptat_half
+xpb43 PT PT VDD probe_trim_ptat_half
+xpb44 PT PT VDD probe_trim_ptat_half
+xpb45 PT PT VDD probe_trim_ptat_half
+xpb46 PT PT VDD probe_trim_ptat_half
+xpb47 PT PT VDD probe_trim_ptat_half
+xpb48 PT PT VDD probe_trim_ptat_half
+xpb49 PT PT VDD probe_trim_ptat_half
+xpb50 PT PT VDD probe_trim_ptat_half
+
 * offset DAC, bit i has 2^i units
-xd0_0  PZ VG OFFSET0_B OFFSET0 FOOT VSS VDD probe_trim_dac_unit
+xd0_0  PZ PT OFFSET0_B OFFSET0 FOOT VSS VDD probe_trim_dac_unit
 
-xd1_0  PZ VG OFFSET1_B OFFSET1 FOOT VSS VDD probe_trim_dac_unit
-xd1_1  PZ VG OFFSET1_B OFFSET1 FOOT VSS VDD probe_trim_dac_unit
+xd1_0  PZ PT OFFSET1_B OFFSET1 FOOT VSS VDD probe_trim_dac_unit
+xd1_1  PZ PT OFFSET1_B OFFSET1 FOOT VSS VDD probe_trim_dac_unit
 
-xd2_0  PZ VG OFFSET2_B OFFSET2 FOOT VSS VDD probe_trim_dac_unit
-xd2_1  PZ VG OFFSET2_B OFFSET2 FOOT VSS VDD probe_trim_dac_unit
-xd2_2  PZ VG OFFSET2_B OFFSET2 FOOT VSS VDD probe_trim_dac_unit
-xd2_3  PZ VG OFFSET2_B OFFSET2 FOOT VSS VDD probe_trim_dac_unit
+xd2_0  PZ PT OFFSET2_B OFFSET2 FOOT VSS VDD probe_trim_dac_unit
+xd2_1  PZ PT OFFSET2_B OFFSET2 FOOT VSS VDD probe_trim_dac_unit
+xd2_2  PZ PT OFFSET2_B OFFSET2 FOOT VSS VDD probe_trim_dac_unit
+xd2_3  PZ PT OFFSET2_B OFFSET2 FOOT VSS VDD probe_trim_dac_unit
 
-xd3_0  PZ VG OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
-xd3_1  PZ VG OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
-xd3_2  PZ VG OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
-xd3_3  PZ VG OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
-xd3_4  PZ VG OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
-xd3_5  PZ VG OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
-xd3_6  PZ VG OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
-xd3_7  PZ VG OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
+xd3_0  PZ PT OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
+xd3_1  PZ PT OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
+xd3_2  PZ PT OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
+xd3_3  PZ PT OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
+xd3_4  PZ PT OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
+xd3_5  PZ PT OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
+xd3_6  PZ PT OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
+xd3_7  PZ PT OFFSET3_B OFFSET3 FOOT VSS VDD probe_trim_dac_unit
 
-xd4_0  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_1  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_2  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_3  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_4  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_5  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_6  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_7  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_8  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_9  PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_10 PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_11 PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_12 PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_13 PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_14 PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
-xd4_15 PZ VG OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_0  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_1  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_2  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_3  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_4  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_5  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_6  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_7  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_8  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_9  PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_10 PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_11 PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_12 PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_13 PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_14 PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
+xd4_15 PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
 
 * mid-scale sink
-xdmid PZ VG VSS VDD SD VSS VDD probe_trim_dac_unit
+xdmid PZ PT VSS VDD SD VSS VDD probe_trim_dac_unit
 xnd SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ large area, its offset is copied sixteen times
 xnk0  FOOT SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ equal to xnd, saturated above 0.1 V
 xnk1  FOOT SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -232,6 +308,7 @@ xnk15 FOOT SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 * wire load estimates
 cpz   PZ   VSS 50f
 cvg   VG   VSS 20f
+cpt   PT   VSS 20f
 cfoot FOOT VSS 20f
 csd   SD   VSS 10f
 ctap  TAP  VSS 10f

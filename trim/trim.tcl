@@ -16,7 +16,7 @@ namespace eval ::gorse::trim {
     # schematic. They must follow any change to the string or the DAC.
     variable nominal [dict create \
         slope_step   0.004545 \
-        offset_step  1.897e-3 \
+        offset_step  1.891e-3 \
         dac_shape    0.0 \
         gain         2.000e-3 \
         t_min        -40.0 \
