@@ -87,3 +87,31 @@ tt (1.8 V, 25 C) unless a corner is named.
      - Sweeps use 15 C steps from -40 C to 125 C (12 points).
      - Under the kit's ngspice set-up every point of the channel's sweep
        restarts with gmin stepping, about 3 s a point.
+   * - P9
+     - The PTAT half of each DAC unit is a pfet on VG, and the DAC unit
+       current is a * VEB1 / R_Z + b * dVBE / R1.
+     - The PTAT half of each DAC unit is a stack of four pfet_01v8_lvt
+       W=1 L=15.5 on a gate line PT. PT is the diode of a bank of 51 such
+       stacks, which sinks the current of one cascoded copy of a core mirror
+       unit (pfet_01v8 W=14 L=10 on VG, lvt cascode on a replica of PC)
+       through a cascoded 1:1 nfet mirror. The mid-scale sink's feed unit
+       uses PT too. The reference leg has 57 CTAT units instead of 64, so m
+       stays near 0, and the trim procedure's nominal offset step is
+       1.891 mV. Per DAC unit at tt: 34.0 nA CTAT and 24.6 nA PTAT.
+     - A W=1 stack on VG is no scaled copy of the W=14 L=10 mirror unit.
+       Its current against the mirror unit moved by -7.9 % and +7.5 % at
+       the slow, low-resistor and fast, high-resistor crossings, which moved
+       the offset step by -3.7 % and +3.7 %. The bank's share of I_P is set
+       by unit count alone. The copy adds about 3.5 uA, and the DAC gates
+       leave VG.
+   * - P10
+     - The drawn core has the pnp array, the emitter legs and the mirror
+       array with a ring of dummies.
+     - The mirror is one row, D O B O O A O O A O O B O D, with a dummy
+       mirror unit and cascode at each end. Each emitter leg is one row of
+       32 units with a dummy unit at each end, four rows on each side of the
+       3x3 pnp array. The schematic carries the same dummies (two mirror
+       devices, two cascodes, sixteen resistor units) and no wire-load
+       estimates, which the extraction replaces.
+     - The row order puts the A, B and output centroids on one point. A
+       ring around a single row adds area without changing the centroid.

@@ -3,37 +3,28 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
+* Nine resistor units in series
+* ------------------------------------------------------------------------------
+.subckt probe_bias_series9 T B VSS
+xr1 T    n1   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xr2 n1   n2   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xr3 n2   n3   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xr4 n3   n4   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xr5 n4   n5   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xr6 n5   n6   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xr7 n6   n7   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xr8 n7   n8   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xr9 n8   B    VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+.ends probe_bias_series9
+
+* ------------------------------------------------------------------------------
 * Beta-multiplier resistor, 31 units in series
 * ------------------------------------------------------------------------------
 .subckt probe_bias_resistor SR VSS
-xr1  SR   r1   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr2  r1   r2   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr3  r2   r3   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr4  r3   r4   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr5  r4   r5   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr6  r5   r6   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr7  r6   r7   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr8  r7   r8   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr9  r8   r9   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr10 r9   r10  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr11 r10  r11  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr12 r11  r12  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr13 r12  r13  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr14 r13  r14  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr15 r14  r15  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr16 r15  r16  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr17 r16  r17  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr18 r17  r18  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr19 r18  r19  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr20 r19  r20  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr21 r20  r21  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr22 r21  r22  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr23 r22  r23  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr24 r23  r24  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr25 r24  r25  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr26 r25  r26  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr27 r26  r27  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xr28 r27  r28  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xs1  SR   s9   VSS probe_bias_series9
+xs2  s9   s18  VSS probe_bias_series9
+xs3  s18  s27  VSS probe_bias_series9
+xr28 s27  r28  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 xr29 r28  r29  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 xr30 r29  r30  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 xr31 r30  VSS  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
@@ -179,141 +170,21 @@ xmz55  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 xmz56  Z PZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * R_Z, 135 units in series
-xrz0   Z     rz1   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35  $ 135 units, 2.1 uA, sets the CTAT share of I_U
-xrz1   rz1   rz2   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz2   rz2   rz3   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz3   rz3   rz4   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz4   rz4   rz5   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz5   rz5   rz6   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz6   rz6   rz7   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz7   rz7   rz8   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz8   rz8   rz9   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz9   rz9   rz10  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz10  rz10  rz11  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz11  rz11  rz12  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz12  rz12  rz13  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz13  rz13  rz14  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz14  rz14  rz15  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz15  rz15  rz16  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz16  rz16  rz17  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz17  rz17  rz18  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz18  rz18  rz19  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz19  rz19  rz20  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz20  rz20  rz21  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz21  rz21  rz22  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz22  rz22  rz23  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz23  rz23  rz24  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz24  rz24  rz25  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz25  rz25  rz26  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz26  rz26  rz27  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz27  rz27  rz28  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz28  rz28  rz29  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz29  rz29  rz30  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz30  rz30  rz31  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz31  rz31  rz32  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz32  rz32  rz33  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz33  rz33  rz34  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz34  rz34  rz35  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz35  rz35  rz36  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz36  rz36  rz37  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz37  rz37  rz38  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz38  rz38  rz39  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz39  rz39  rz40  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz40  rz40  rz41  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz41  rz41  rz42  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz42  rz42  rz43  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz43  rz43  rz44  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz44  rz44  rz45  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz45  rz45  rz46  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz46  rz46  rz47  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz47  rz47  rz48  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz48  rz48  rz49  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz49  rz49  rz50  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz50  rz50  rz51  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz51  rz51  rz52  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz52  rz52  rz53  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz53  rz53  rz54  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz54  rz54  rz55  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz55  rz55  rz56  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz56  rz56  rz57  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz57  rz57  rz58  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz58  rz58  rz59  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz59  rz59  rz60  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz60  rz60  rz61  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz61  rz61  rz62  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz62  rz62  rz63  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz63  rz63  rz64  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz64  rz64  rz65  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz65  rz65  rz66  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz66  rz66  rz67  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz67  rz67  rz68  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz68  rz68  rz69  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz69  rz69  rz70  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz70  rz70  rz71  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz71  rz71  rz72  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz72  rz72  rz73  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz73  rz73  rz74  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz74  rz74  rz75  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz75  rz75  rz76  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz76  rz76  rz77  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz77  rz77  rz78  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz78  rz78  rz79  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz79  rz79  rz80  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz80  rz80  rz81  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz81  rz81  rz82  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz82  rz82  rz83  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz83  rz83  rz84  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz84  rz84  rz85  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz85  rz85  rz86  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz86  rz86  rz87  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz87  rz87  rz88  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz88  rz88  rz89  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz89  rz89  rz90  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz90  rz90  rz91  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz91  rz91  rz92  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz92  rz92  rz93  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz93  rz93  rz94  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz94  rz94  rz95  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz95  rz95  rz96  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz96  rz96  rz97  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz97  rz97  rz98  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz98  rz98  rz99  VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz99  rz99  rz100 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz100 rz100 rz101 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz101 rz101 rz102 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz102 rz102 rz103 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz103 rz103 rz104 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz104 rz104 rz105 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz105 rz105 rz106 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz106 rz106 rz107 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz107 rz107 rz108 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz108 rz108 rz109 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz109 rz109 rz110 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz110 rz110 rz111 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz111 rz111 rz112 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz112 rz112 rz113 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz113 rz113 rz114 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz114 rz114 rz115 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz115 rz115 rz116 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz116 rz116 rz117 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz117 rz117 rz118 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz118 rz118 rz119 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz119 rz119 rz120 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz120 rz120 rz121 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz121 rz121 rz122 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz122 rz122 rz123 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz123 rz123 rz124 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz124 rz124 rz125 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz125 rz125 rz126 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz126 rz126 rz127 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz127 rz127 rz128 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz128 rz128 rz129 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz129 rz129 rz130 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz130 rz130 rz131 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz131 rz131 rz132 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz132 rz132 rz133 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz133 rz133 rz134 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
-xrz134 rz134 VSS   VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
+xrz0   Z     rz9   VSS probe_bias_series9  $ 135 units, 2.1 uA, sets the CTAT share of I_U
+xrz1   rz9   rz18  VSS probe_bias_series9
+xrz2   rz18  rz27  VSS probe_bias_series9
+xrz3   rz27  rz36  VSS probe_bias_series9
+xrz4   rz36  rz45  VSS probe_bias_series9
+xrz5   rz45  rz54  VSS probe_bias_series9
+xrz6   rz54  rz63  VSS probe_bias_series9
+xrz7   rz63  rz72  VSS probe_bias_series9
+xrz8   rz72  rz81  VSS probe_bias_series9
+xrz9   rz81  rz90  VSS probe_bias_series9
+xrz10  rz90  rz99  VSS probe_bias_series9
+xrz11  rz99  rz108 VSS probe_bias_series9
+xrz12  rz108 rz117 VSS probe_bias_series9
+xrz13  rz117 rz126 VSS probe_bias_series9
+xrz14  rz126 VSS   VSS probe_bias_series9
 
 * Compensation on PZ, about 3.2 pF to VDD. It sets the crossover near 100 kHz,
 * below the distributed RC pole of R_Z.
