@@ -78,7 +78,9 @@ part stands on the pending list in ``signoff/pending``.
        0.36 C.
      - serious
      - Each Q2 unit has its own emitter leg of 32 resistor units (half of R1).
-     - pending: ``gradient_shift`` and the layout fault need the drawn core.
+     - ``gradient_shift`` on the extracted core (``gradient`` bench, which
+       also prints each Q2 unit's current share) and the layout fault
+       ``q1_at_corner``.
    * - R8
      - An lvt pair at a typical threshold left 0.05 V to 0.18 V for the tail
        at ss, -40 C.
@@ -137,9 +139,10 @@ part stands on the pending list in ``signoff/pending``.
      - The OTA's gain and CMRR set the supply term, and the plan gave
        neither.
      - serious
-     - In the channel the OTA gain is 82.1 dB at tt and 82.5 dB at
-       fast_hot but 79.4 dB at slow_cold, short of the 80 dB target, and
-       the CMRR is 86 dB or more. The shortfall is open (see
+     - In the channel the OTA gain is 82.1 dB at tt and 82.6 dB at
+       fast_hot but 79.4 dB at slow_cold, short of the 80 dB target. The
+       CMRR, measured with equal amplitudes since R18, is 93.9 dB or more at
+       every locked corner. The gain shortfall is open (see
        ``doc/failures.rst``).
      - ``loop`` bench's ``ota_gain_db`` and ``ota_cmrr_db``, and
        ``supply_shift``.
@@ -153,7 +156,101 @@ part stands on the pending list in ``signoff/pending``.
      - ``phase_margin_buffer``, read through the real tree at slope codes 0,
        16 and 31.
 
-2. Cases from the second review
+2. Findings on the first cut
+============================
+
+After the first cut was built, its blocks, benches and documents were read
+as at a design review, and one crossing bench was run. Each finding below
+names the fix as built and the run or test that covers it.
+
+.. list-table:: Findings R18 to R25
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R18
+     - The loop bench drove the OTA leads at 1 V differential but 0.5 V
+       common mode, so it printed 2 A_dm / A_cm, 6 dB high. Corrected, the
+       OTA gave 105.9, 95.0 and 80.1 dB, and fast_hot missed 84 dB.
+     - serious
+     - Both runs use one amplitude, and ``benches/cmrr.tcl`` solves the two
+       responses for A_dm and A_cm from the measured lead voltages. At
+       fast_hot the first stage was unbalanced (D2 4 mV below D1 with the
+       pair at 0.30 V), so the OTA's output device went from 32 to 30
+       fingers. The CMRR is now 111.1, 95.7 and 93.9 dB.
+     - ``tests/cmrr.test`` (a behavioural amplifier of 80 dB in a closed
+       loop, a 2x error and a swapped sign fail it, missing and garbled
+       input fail) and the ``loop`` bench's ``ota_cmrr_db`` at every corner
+       and crossing.
+   * - R19
+     - The transfer bench read device currents inside the core, which an
+       extracted core renames, so every such line would void the run.
+     - serious
+     - The probed copy of the top has 0 V sense sources in the core's DB
+       and DO ports. The transfer and core benches read the output-to-B
+       ratio there, after checking the copy's output against the real top.
+       The layout labels e1 to e8, so benches find each Q2 unit by its
+       emitter net.
+     - ``transfer`` and ``core`` benches on the extracted core.
+   * - R20
+     - The offset step read 1.826 mV at ss, -40 C with low resistors and
+       1.967 mV at ff with high resistors, 3.7 % each way from nominal.
+     - serious
+     - The PTAT half of each DAC unit was a W=1 stack on VG, whose current
+       against the W=14 mirror unit moved by 8 % over the crossings. It is
+       now a copy of one unit of a bank that sinks one mirror unit's
+       current (plan change P9). The step reads 1.889 mV to 1.892 mV at the
+       three corners and five crossings, and the nominal is 1.891 mV.
+     - ``reference`` bench at every corner and crossing, ``span`` rows and
+       ``error_after_trim``.
+   * - R21
+     - In a clean clone the spec group took 43 minutes, 25 of them in the
+       trim bench's 43 runs, each sweep point paying for gmin stepping.
+     - serious
+     - A mismatch sample of the trim bench takes its two trim readings and
+       the two yield points at 1.62 V (about 50 s), and the three nominal
+       runs sweep 1.62 V, 1.8 V and 1.98 V in 15 C steps. The bench tells
+       them apart by ``SIGNOFF_SEED``. The two sign-off configurations run
+       side by side on six and two cores.
+     - CI time of ``make test``, given per configuration in the README.
+   * - R22
+     - The code pins stood at full level from t = 0, and a 15 C window
+       passed a channel whose DAC reference leg never started.
+     - minor
+     - In the start-up and idd benches each code pin follows VDD through
+       1 kOhm. The window is 1.5 C about the expected reading. A live
+       channel missed it by at most 0.42 C at the locked corners and
+       0.83 C at the crossings, and a dead reference leg by 2.5 C to 7.8 C.
+     - ``startup``, ``startup_slow`` and ``idd``; fault
+       ``reference_startup_removed``.
+   * - R23
+     - A supply ramp drives current through the OTA's Miller capacitor
+       into VG, about 3 C at the output while a 1.62 V/ms ramp lasts.
+     - minor
+     - None in the circuit yet. The datasheet will give the supply
+       rejection from DC to 1 MHz at each corner.
+     - pending: ``datasheet``.
+   * - R24
+     - The common centroid cancels a gradient only to first order, and Q1
+       at a corner moves the reading by -7.5 C.
+     - minor
+     - The gradient bench applies 2 C between the array's outer edges along
+       x, y and both diagonals and prints each Q2 unit's share. On the
+       extracted core it gives 0.029 C along x or y and 0.015 C along a
+       diagonal, and 7.56 C with Q1 at a corner.
+     - ``gradient_shift`` and the fault ``q1_at_corner``.
+   * - R25
+     - The resistors take about 0.31 mm^2 against 0.03 mm^2 for the rest.
+     - minor
+     - No change. The drawn core is 104,870 um^2, most of it the emitter
+       legs. The datasheet will give the area of each block.
+     - pending: ``datasheet``.
+
+3. Cases from the second review
 ===============================
 
 Two further cases were worked from the plan and the specification by reading.
@@ -191,7 +288,7 @@ Both held for the plan.
        not used to extract parameters, and report the largest difference.
      - pending: ``model_bench``.
 
-3. Review of the plan changes
+4. Review of the plan changes
 =============================
 
 The changes in ``doc/plan_changes.rst`` were reviewed by a reviewer who read

@@ -7,7 +7,7 @@ gorse-probe failure notes
 =========================
 
 Each note gives what was seen, its cause and the fix. Figures come from the
-schematic at the corner named.
+schematic at the corner named, or from the extracted core where a note says so.
 
 1. Front end
 ============
@@ -87,6 +87,25 @@ schematic at the corner named.
    82.5 dB at fast_hot. No locked row uses it. The measured supply shift after
    trim is 0.21 C, which misses only the 0.1 C stretch row. This is open.
 
+1.12 CMRR short at fast_hot
+   Measured with equal amplitudes (R18), the OTA gave 105.9, 95.0 and
+   80.1 dB at tt, slow_cold and fast_hot. An ideal tail still gave 80.4 dB
+   at fast_hot. The first stage alone gave 108 dB with D1 and D2 equal and
+   80.4 dB with D2 4 mV below D1, which is where the output device held it.
+   The pair has only 0.30 V across it there, where its output conductance
+   changes steeply with VSD, so a common-mode step turned the imbalance into
+   a differential current. Attempts, each on the loop bench:
+
+   1. Pair W = 15, L = 10 at the same area: 87.8 dB at slow_cold and
+      91.2 dB at fast_hot, but the tail kept only 0.175 V at slow_cold.
+   2. The same with a tail of L = 8: 83.8 and 85.4 dB. At 0.25 V an L = 8
+      pfet of this kit has about twice the output conductance of an L = 4
+      one.
+   3. Output device as 32 units of the load's size: 80.0 dB, D2 still 4 mV
+      low.
+   4. Output device of 29 fingers: 92.7 dB at fast_hot.
+   5. Output device of 30 fingers, kept: 111.1, 95.7 and 93.9 dB.
+
 2. Trim network and reference leg
 =================================
 
@@ -115,6 +134,25 @@ schematic at the corner named.
    carries no current. At about 15 uA it overshot to 0.31 V and the amplifier
    needed 40 us to pull PZ back (60.8 us at tt). At about 1 uA (W = 0.42,
    L = 16) Z follows through R_Z and the channel settles at 29.5 us at tt.
+
+2.6 Offset step followed the resistor corner
+   The reference bench read 1.826 mV at ss, -40 C, 1.62 V with low
+   resistors and 1.967 mV at ff with high resistors. The CTAT half tracked
+   its reference-leg unit to 0.25 % at both, but the PTAT half's current
+   against the mirror unit moved from 0.02279 to 0.02099 and 0.02450, which
+   accounts for the whole drift. Attempts:
+
+   1. A bank of 44 W = 1 stacks fed by a plain copy of a mirror unit through
+      a plain nfet mirror: 1.905 mV and 1.934 mV, the nfet mirror 1.3 % low
+      with only 0.38 V across it at ss, -40 C.
+   2. lvt stacks, the copy cascoded from a replica of PC: the nfet mirror
+      then read 2.7 % high.
+   3. The same with a cascoded nfet pair: 1.8951 mV to 1.8983 mV, flat over
+      the corners, but m rose to +0.12, because the old stack's ratio had
+      fallen 9 % over temperature and hidden an excess of PTAT current.
+   4. A bank of 51 units and a reference leg of 57 units instead of 64,
+      kept: 1.889 mV to 1.892 mV at every corner and crossing, m within
+      -0.017 and +0.015.
 
 3. Output buffer
 ================
@@ -163,6 +201,46 @@ schematic at the corner named.
 
 4.6 CI over its 30 minute target
    The full run of ``bash .ci/run`` took 31 minutes with the first cut and
-   38 minutes after the OTA change of 1.10, on 8 cores. Most of it is the trim
-   bench's 43 runs, each sweep point paying for gmin stepping (4.3). This is
-   open.
+   38 minutes after the OTA change of 1.10, on 8 cores. Most of it was the
+   trim bench's 43 runs, each sweep point paying for gmin stepping (4.3). A
+   mismatch sample now takes only its trim readings and the two yield points
+   (about 50 s instead of about 200 s), and the two sign-off configurations
+   run side by side.
+
+4.7 Device probes inside the core
+   The transfer bench read the mirror currents from device parameters inside
+   the core, which an extracted core renames. It now reads the currents from
+   0 V sources in the core's ports in the probed copy of the top. With two
+   channels in one matrix, each point of the transfer sweep took about 25 s
+   instead of 3 s, and powering the copy down for the sweep did not help
+   (8.0 and 8.3 minutes at tt). The bench runs at tt only, so the cost was
+   accepted.
+
+4.8 Yield row voided by samples that all agree
+   Sample runs that printed only the 0/1 figure ``within_2p5`` were refused,
+   because all 40 gave 1 and nothing showed that mismatch acts. Every run of
+   the trim bench also prints ``end_error_c``, the larger error at -40 C and
+   125 C at 1.62 V.
+
+4.9 Supply current read about the bare junction
+   The idd bench took its window about the junction, while OFFSET = 31 puts
+   a live channel 14.2 C above it, so the check sat 0.8 C from refusing a
+   live channel and passed a dead reference leg. The window is now taken
+   about the junction plus fifteen steps.
+
+5. Layout
+=========
+
+5.1 Contacts clashed where guard rings abut
+   Magic's DRC flagged mcon.2 and met1.2 where the generators' own contact
+   rows met at the shared corners of abutting rings. The generators' ring
+   contacts are off, and the script draws one contact and metal1 strip per
+   ring line.
+
+5.2 Labels moved onto contacts
+   Magic moved the VDD, VSS and A labels onto the contact layer, where LVS
+   did not find them. The labels sit beside the contacts.
+
+5.3 Magic exits with 0 after a script error
+   ``make layout`` therefore checks that the GDS was written instead of
+   trusting the exit status.

@@ -2,7 +2,9 @@
 
 gorse-probe is a hot-spot temperature sensor IP for SKY130. It is placed beside the power stage of an automotive gate driver and drives the chip's ADC with a voltage proportional to absolute temperature, 2.000 mV/K (596.3 mV at 25 C), from a 1.62 V to 1.98 V supply over -40 C to 125 C. Two 5-bit codes on static pins trim its slope and offset after two readings, at 25 C and 105 C.
 
-The voltage comes from the delta-VBE of nine pnp_05v5 W3p40L3p40 units at equal currents, one alone (Q1) and eight in parallel (Q2), each Q2 unit with its own emitter leg. A two-stage OTA forces Q1's emitter and the top of R1 to one voltage, so R1 carries a PTAT current. A cascoded mirror copies four times that current into a tapped res_high_po string. A transmission-gate tree picks one of 32 taps for slope, and a signed pfet current DAC into the foot resistor sets the offset. A two-stage Miller follower drives the tap onto VOUT and its 10 pF load. The channel contains no synthesised logic.
+The voltage comes from the delta-VBE of nine pnp_05v5 W3p40L3p40 units at equal currents, one alone (Q1) and eight in parallel (Q2), each Q2 unit with its own emitter leg. A two-stage OTA forces Q1's emitter and the top of R1 to one voltage, so R1 carries a PTAT current. A cascoded mirror copies four times that current into a tapped res_high_po string. A transmission-gate tree picks one of 32 taps for slope, and a signed pfet current DAC into the foot resistor sets the offset. Each DAC unit sums a CTAT half, mirrored from a reference leg that forces VEB1 across R_Z, and a PTAT half, copied from a bank that carries one core mirror unit's current. A two-stage Miller follower drives the tap onto VOUT and its 10 pF load. The channel contains no synthesised logic.
+
+The core (probe_core) is drawn in Magic and every bench simulates it from its extracted layout. The other four blocks are schematics with estimated wire loads.
 
 ## 1. Block diagram
 
@@ -11,7 +13,7 @@ The five blocks and the nets between them are shown below.
 ```
                  PB, NB (bias to every amplifier)
    +------------------+        +--------------+   VG    +---------------------------+
-   | probe_bias       |------->| probe_ota    |-------->| probe_core                |
+   | probe_bias       |------->| probe_ota    |-------->| probe_core (drawn)        |
    | beta multiplier, |        | two-stage,   |<-- A ---| Q1 + 8 x Q2 with legs,    |
    | start-ups, PC,   |<-- A ------------------------- -| cascoded mirror units     |
    | reference leg    |        | core start-up|<-- DB --| (2 A, 2 B, 8 output)      |
@@ -20,7 +22,7 @@ The five blocks and the nets between them are shown below.
             v                                              v       v      v
    +---------------------------------------------------------------------------+
    | probe_trim   common half of R1, 32-tap string, foot resistor, tap tree,   |<-- SLOPE0..4
-   |              code inverters, offset DAC (PZ and VG halves), mid-scale sink|<-- OFFSET0..4
+   |              code inverters, PTAT bank, offset DAC, mid-scale sink        |<-- OFFSET0..4
    +-----------------------------------------------------------------+---------+
                                                                       | TAP
                                         +--------------+              |
@@ -76,7 +78,22 @@ The same run printed these supporting figures.
 
 The stretch supply shift (0.23 C against 0.1 C) and the OTA gain at slow_cold (79.4 dB against the plan's 80 dB) are open. The gradient and model rows have no bench yet. Every open item is listed in `signoff/pending`.
 
-## 4. Getting started
+## 4. Layout
+
+The core is drawn by `layout/probe_core.tcl`, a Magic script run headless by `make layout`, from the kit's device generators with the wiring written in the script. The nine pnp units form a 3x3 at the kit's 6.44 um pitch with Q1 in the centre, and each Q2 unit has its own emitter leg, one row of 32 resistor units with a dummy at each end, four rows on each side of the array. The twelve mirror units and their cascodes sit in one row, D O B O O A O O A O O B O D, whose A, B and output centroids coincide. The GDS is built into `build/layout/` and is not committed. `make layout-png` renders the picture below from it with KLayout.
+
+![probe_core layout](doc/probe_core_layout.png)
+
+The core's own sign-off (`signoff/probe_core.toml`) gives these figures, from the extracted layout.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 104,870 um^2 (about 455 um x 231 um) | CORE_RUN |
+| Wiring capacitance | 1762 fF | CORE_RUN |
+| DRC errors | 0 | CORE_RUN |
+| LVS | match, 309 devices, 8 ports | CORE_RUN |
+
+## 5. Getting started
 
 Two commands do everything on a fresh machine of this kind, from the project's root:
 
@@ -85,30 +102,39 @@ make demo        # the untrimmed channel at tt, VOUT and the reading from -40 C 
 bash .ci/run     # installs what is missing, then runs make test
 ```
 
-`make test` runs the Tcl unit tests (trim procedure and phase-margin reader), then `signoff run` on every configuration in `signoff/`, and repeats the unit tests' count last.
+`make test` builds the layout, runs the Tcl unit tests (trim procedure, phase-margin and CMRR readers, gradient field), prints the pending list, then runs `signoff run` on both configurations side by side, and repeats the unit tests' count last.
 
 | Target | What it does |
 |---|---|
-| `make demo` | untrimmed transfer at typical, printed as a table |
+| `make demo` | untrimmed transfer at typical, printed as a table (schematic core) |
 | `make unit` | Tcl unit tests |
-| `make BENCH CORNER=c` | one bench at one corner, for design work (BENCH is transfer, untrimmed, span, startup, startup_slow, loop, buffer, reference, idd or trim) |
+| `make layout` | GDS of the core into `build/layout/` |
+| `make layout-png` | the layout picture in `doc/` |
+| `make BENCH CORNER=c` | one bench at one corner, for design work (BENCH is transfer, untrimmed, span, startup, startup_slow, loop, buffer, reference, idd, trim or gradient) |
+| `make core CORNER=c` | the core's mirror-ratio bench |
 | `make signoff` | the full sign-off of `signoff/gorse_probe.toml` |
-| `make crossings` | each block's shortest bench at the corner crossings, outside CI |
+| `make crossings` | each block's shortest bench at the five corner crossings, outside CI |
 
-## 5. Sign-off
+## 6. Sign-off
 
-The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Today the verdict is `SIGNOFF OPEN`: every item that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml`.
+The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Two configurations are signed off. `signoff/gorse_probe.toml` (kind models) holds every row of the specification and simulates the core from its extracted layout. `signoff/probe_core.toml` (kind analog) checks the drawn core for DRC, LVS and its one row, the output mirror's ratio. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml` and `signoff/probe_core.limits.toml`.
 
-The trim bench (`benches/trim.tcl`) drives one ngspice process through a pipe, so that the readings at 25 C and 105 C and the sweeps at 1.62 V, 1.8 V and 1.98 V share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`.
+Today the channel's verdict is `SIGNOFF OPEN`. Every item that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints. The Verilog-A model, its bench and the datasheet are not built yet. The planted fault `core_startup_removed` is a listed miss, which also blocks `SIGNOFF PASS`: the core starts without its start-up at every corner tried, because with any small equal leakage into A and B, Q1 at eight times the current density puts A above B and the OTA pulls VG down by itself. The start-up stays in the product, and no case was found in which the core needs it.
 
-## 6. Files
+The trim bench (`benches/trim.tcl`) drives one ngspice process through a pipe, so that the readings at 25 C and 105 C and the sweeps share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`. A nominal corner run sweeps 1.62 V, 1.8 V and 1.98 V in 15 C steps. A mismatch sample is judged only on the yield row, so it takes its two trim readings and the errors at -40 C and 125 C at 1.62 V. The bench tells the two apart by `SIGNOFF_SEED`, which signoff leaves empty for nominal runs.
+
+The gradient bench (`benches/gradient.tcl`) reads each pnp's box and emitter net from a flat Magic extraction of the built GDS, finds the same pnp in the simulated netlist by its emitter net, and sets each unit's `dtemp` for 2 C between the array's outer edges along x, y and both diagonals.
+
+## 7. Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one SPICE subcircuit a block, and the top |
-| `benches/` | ngspice decks, the Tcl trim bench and the phase-margin reader |
+| `layout/` | the Magic script of the core and the script that renders its picture |
+| `benches/` | ngspice decks and includes, the Tcl trim and gradient benches, the phase-margin and CMRR readers |
 | `trim/trim.tcl` | the production trim procedure |
-| `tests/` | Tcl unit tests; `tests/cases/faults/` holds the planted faults |
-| `signoff/` | sign-off configuration, locked limits, pending list, crossings |
+| `tests/` | Tcl unit tests; `tests/cases/` holds their inputs and `tests/cases/faults/` the planted faults |
+| `signoff/` | sign-off configurations, locked limits, pending list, crossings |
 | `doc/design_review.rst` | review findings and the runs that cover them |
+| `doc/plan_changes.rst` | where the design departs from the plan, and why |
 | `doc/failures.rst` | design failures met, with cause and fix |
