@@ -24,6 +24,14 @@ if copy_error > 20u
   quit 1
 end
 
+* PTAT copy headroom
+let copy_vsd = v(vdd) - v(xdut.xtrim.sc)
+let copy_cascode_vsd = v(xdut.xtrim.sc) - v(xdut.xtrim.nc)
+let sink_vds = v(xdut.xtrim.nc)
+echo "copy_vsd_v = $&copy_vsd"
+echo "copy_cascode_vsd_v = $&copy_cascode_vsd"
+echo "sink_vds_v = $&sink_vds"
+
 * ------------------------------------------------------------------------------
 * Tian probe at the amplifier output
 * ------------------------------------------------------------------------------

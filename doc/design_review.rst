@@ -273,12 +273,10 @@ Both held for the plan.
      - The cascodes are pfet_01v8_lvt, so PC is 0.60 V at ss, -40 C,
        1.62 V, low resistors, with 0.23 V across each mirror unit (its
        Vdsat is 0.13 V) and 0.20 V across the beta-multiplier units.
-     - Crossing run ``ss_cold_lowres`` (``make crossings``), with
-       ``signoff sim signoff/crossings/crossings.toml`` on the schematic.
-       On the final design: loop margin 64.1 degrees, tail VSD 0.228 V,
-       OTA gain 80.5 dB, start-up 30.7 us. Before the OTA pair change of
-       ``doc/failures.rst`` 1.10, and not rerun since: buffer margin
-       72.7 degrees, offset span -14.5 C and +13.6 C.
+     - Crossing run ``ss_cold_lowres`` (``make crossings``) with the
+       extracted core: loop margin 67.6 degrees, tail VSD 0.228 V, OTA gain
+       80.6 dB, buffer margin 72.7 degrees, offset span -15.05 C and
+       +14.12 C, start-up 32.3 us (README section 3).
    * - C2
      - A model compared only at the corner's own temperature, supply and
        codes 16 passes with a reversed OFFSET sign or no supply term.
@@ -335,3 +333,64 @@ dynamics, the OTA's gain and CMRR, or the DAC's VG-side ratio over corners.
      - The trim sweeps use seven temperatures a supply (23 points with the
        readings), and signoff runs the samples on every core.
      - CI time of ``make test``.
+
+5. Review of plan changes P9 and P10
+====================================
+
+Plan changes P9 (the PTAT bank of the offset DAC) and P10 (the drawn core's
+mirror row and dummies) were reviewed by a reviewer who read only the
+specification, the plan and the list of plan changes, and who ran short
+single-block decks with ideal stand-ins for the neighbouring blocks. Its
+figures are review calculations. It did not check the amplifier loops, the
+core's start-up time or the CTAT half at transistor level, and it estimated
+mismatch by hand.
+
+.. list-table:: Findings on P9 and P10
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - V4
+     - The mirror row D O B O O A O O A O O B O D has coincident centroids
+       but unequal second moments (A 2.25, B 20.25, output 12.25 pitch
+       squared). The plan's gradient (2 C over the 19.6 um pnp array)
+       extended along the row moves I_A / I_B by about -0.08 % and the
+       reading by -0.22 C to -0.41 C (hand estimate), and the gradient bench
+       heats only the pnp units.
+     - serious
+     - MIRROR_FIX
+     - MIRROR_COVER
+   * - V5
+     - P9 leaves the bias of the PTAT copy's nfet mirror open. With a
+       stacked-diode cascode at ss, -40 C, 1.62 V and low resistors, the
+       copy's cascode keeps 0.011 V and the step falls 2.8 % (review deck).
+     - minor
+     - The nfet mirror is a self-cascoded pair, an lvt device of W=16 L=2
+       over an nfet of W=16 L=8 on one gate, so its input sits one lvt VGS
+       above ground. At ss, -40 C, 1.62 V with low resistors the reference bench reads
+       0.236 V across the copy, 0.746 V across its cascode and 0.638 V across
+       the sink, and 0.386 V, 0.699 V and 0.535 V at ff, 125 C, 1.62 V. The
+       step is 1.889 mV at both.
+     - ``reference`` bench, which prints ``copy_vsd_v``,
+       ``copy_cascode_vsd_v`` and ``sink_vds_v``, and the span rows at
+       ``ss_cold_lowres``.
+   * - V6
+     - The emitter legs sit in the core and the string in the trim block.
+       A temperature difference between the two blocks shifts the reading
+       by about 0.075 C per kelvin (hand estimate).
+     - minor
+     - No change in the circuit. The datasheet will state it for the
+       placement of the trim block beside the core.
+     - pending: ``datasheet``.
+
+The reviewer found the rest of P9 sound: the step with ideal copies stays
+within -0.41 % and +0.51 % over nine device and resistor combinations from
+-40 C to 125 C, PT sits at 0.74 V at ss, -40 C, 1.62 V and at 1.05 V at ff,
+125 C, 1.62 V, PT cannot rest high while the copy conducts, the mid-scale
+sink's feed cancels the copy's error at code 16, and the copy adds 0.74 pF
+to VG while the DAC gates leave it.
+
