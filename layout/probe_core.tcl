@@ -18,9 +18,12 @@ set pnp_rows {{e1 e2 e3} {e4 A e5} {e6 e7 e8}}
 set left_legs  {e1 e4 e6 e7}
 set right_legs {e2 e3 e5 e8}
 
-# mirror columns: D dummy, A and B branches, O output
-set mirror_columns {D O B O O A O O A O O B O D}
-set drain_net {A A B DB O DO}
+# mirror units by branch, rows from the top: D dummy, A and B, O output
+set mirror_rows {{D O O A B O O D} {D O O B A O O D}}
+set drain_net   {A A B DB O DO}
+
+# buses in the channel between the mirror rows, from the top
+set channel_buses {VG PC A DB A DO}
 
 # ------------------------------------------------------------------------------
 # Device geometry
@@ -62,16 +65,14 @@ set right_x    [expr {$stack_gap + $row_half_x}]
 set row_y      {77.46 25.82 -25.82 -77.46}
 set e_rail_x   [expr {$stack_gap + 2 * $row_half_x + 1.5}]
 set e_rail_y   [expr {[lindex $row_y end] - $row_half_y - 2.0}]
-set mirror_y   117.0
+set mirror_y   136.0
 set trunk_pitch 0.8
 
-# bus rows under the mirror
-array set bus_y [list \
-    VG [expr {$mirror_y - 9.0}] \
-    PC [expr {$mirror_y - 10.0}] \
-    A  [expr {$mirror_y - 11.0}] \
-    DB [expr {$mirror_y - 12.0}] \
-    DO [expr {$mirror_y - 13.0}]]
+# channel between the mirror rows, from each row centre to its nearest bus
+set bus_margin 9.0
+set bus_pitch  1.0
+set bus_top    [expr {$mirror_y - $bus_margin}]
+set row_pitch  [expr {2 * $bus_margin + ([llength $channel_buses] - 1) * $bus_pitch}]
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -283,78 +284,130 @@ hwire metal2 [expr {-$e_rail_x - 0.25}] [expr {$e_rail_x + 0.25}] $e_rail_y 0.5
 # ------------------------------------------------------------------------------
 # Mirror array
 # ------------------------------------------------------------------------------
-# Each column is a pfet_01v8 mirror unit with its pfet_01v8_lvt cascode on
-# its right. Their guard rings abut, so the row shares one n-well on VDD.
+# Each unit is a pfet_01v8 mirror device with its pfet_01v8_lvt cascode on its
+# right. The guard rings of a row abut, so each row has one n-well on VDD. The
+# lower row is drawn upside down, so both rows turn their gates and drains to
+# the bus channel between them.
 
-set column_count [llength $mirror_columns]
+set column_count [llength [lindex $mirror_rows 0]]
 set row_x0 [expr {-$column_count * $column_pitch / 2.0}]
 set row_x1 [expr {-$row_x0}]
-set ring_top [expr {$mirror_y + $ring_half_y}]
 
+set bus_y {}
+for {set index 0} {$index < [llength $channel_buses]} {incr index} {
+    lappend bus_y [expr {$bus_top - $index * $bus_pitch}]
+}
+
+# upper row takes the first bus of a net from the top, lower row from the bottom
+proc bus_index {net row} {
+    set found [lsearch -all -exact $::channel_buses $net]
+    return [lindex $found [expr {$row == 0 ? 0 : "end"}]]
+}
+
+proc bus_at {net row} {
+    return [lindex $::bus_y [bus_index $net $row]]
+}
+
+# The two drain drops of a column share one x, so the upper one must end on a
+# higher bus. A has a bus on each side of DB for this reason, because the
+# cross-coupled pair stacks A over B in one column and B over A in the next.
 for {set column 0} {$column < $column_count} {incr column} {
-    set kind [lindex $mirror_columns $column]
-    set left [expr {$row_x0 + $column * $column_pitch}]
-    set xm [expr {$left + $mirror_half_x}]
-    set xc [expr {$left + 2 * $mirror_half_x + $cascode_half_x}]
-    place pfet_01v8 mirror_$column $left [expr {$mirror_y - $ring_half_y}] \
-        w 14 l 10 topc 0 botc 1
-    place pfet_01v8_lvt cascode_$column [expr {$xc - $cascode_half_x}] [expr {$mirror_y - $ring_half_y}] \
-        w 14 l 2 topc 0 botc 1
-
-    set strip_top [expr {$mirror_y + $strip_high}]
-    set pad_bottom [expr {$mirror_y + $pad_low}]
-
-    # mirror source to VDD
-    rect metal1 [expr {$xm - $strip_outer}] [expr {$strip_top - 0.2}] [expr {$xm - $strip_inner}] $ring_top
-
-    # mirror drain to cascode source
-    rect metal1 [expr {$xm + $strip_inner}] [expr {$mirror_y - 3.0}] [expr {$xc - $cascode_strip_inner}] [expr {$mirror_y + 3.0}]
-
-    if {$kind eq "D"} {
-        rect metal1 [expr {$xm + $strip_inner}] [expr {$strip_top - 0.2}] [expr {$xm + $strip_outer}] $ring_top
-        rect metal1 [expr {$xc - $cascode_strip_outer}] [expr {$strip_top - 0.2}] [expr {$xc - $cascode_strip_inner}] $ring_top
-        rect metal1 [expr {$xc + $cascode_strip_inner}] [expr {$strip_top - 0.2}] [expr {$xc + $cascode_strip_outer}] $ring_top
-        rect metal1 [expr {$xm - $strip_outer}] $pad_bottom [expr {$xm - 4.9}] [expr {$mirror_y + $strip_low + 0.12}]
-        rect metal1 [expr {$xc - $cascode_strip_outer}] $pad_bottom [expr {$xc - 0.9}] [expr {$mirror_y + $strip_low + 0.12}]
+    set upper [lindex $mirror_rows 0 $column]
+    set lower [lindex $mirror_rows 1 $column]
+    if {"D" in [list $upper $lower] || $upper eq $lower} {
         continue
     }
-
-    # gates to VG and PC
-    vwire metal1 $xm [expr {$pad_bottom + 0.1}] [expr {$bus_y(VG) - 0.2}] 0.6
-    via1 $xm $bus_y(VG)
-    vwire metal1 $xc [expr {$pad_bottom + 0.1}] [expr {$bus_y(PC) - 0.2}] 0.4
-    via1 $xc $bus_y(PC)
-
-    # cascode drain to its branch
-    set drain [dict get $drain_net $kind]
-    set drop_x [expr {$xc + $cascode_strip_inner + 0.32}]
-    rect metal1 [expr {$xc + $cascode_strip_inner + 0.12}] [expr {$mirror_y - 6.0}] [expr {$xc + $cascode_strip_inner + 0.52}] [expr {$bus_y($drain) - 0.2}]
-    via1 $drop_x $bus_y($drain)
+    set upper_bus [bus_index [dict get $drain_net $upper] 0]
+    set lower_bus [bus_index [dict get $drain_net $lower] 1]
+    if {$upper_bus >= $lower_bus} {
+        error "mirror column $column: drains of $upper and $lower would cross in the channel"
+    }
 }
 
-# VDD along the top ring
-ring_strap [expr {$row_x0 + 0.3}] [expr {$row_x1 - 0.3}] $ring_top
+for {set row 0} {$row < 2} {incr row} {
+    set flip [expr {$row == 0 ? 1 : -1}]
+    set y [expr {$mirror_y - $row * $row_pitch}]
+    set ring_y [expr {$y + $flip * $ring_half_y}]
+    set contacts [expr {$row == 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    set strip_end [expr {$y + $flip * ($strip_high - 0.2)}]
+    set pad_edge [expr {$y + $flip * $pad_low}]
+    set tie_end [expr {$y + $flip * ($strip_low + 0.12)}]
 
-foreach net {VG PC A DB DO} {
-    hwire metal2 $row_x0 $row_x1 $bus_y($net) 0.5
+    for {set column 0} {$column < $column_count} {incr column} {
+        set kind [lindex $mirror_rows $row $column]
+        set left [expr {$row_x0 + $column * $column_pitch}]
+        set xm [expr {$left + $mirror_half_x}]
+        set xc [expr {$left + 2 * $mirror_half_x + $cascode_half_x}]
+        place pfet_01v8 mirror_${row}_$column $left [expr {$y - $ring_half_y}] \
+            w 14 l 10 {*}$contacts
+        place pfet_01v8_lvt cascode_${row}_$column [expr {$xc - $cascode_half_x}] [expr {$y - $ring_half_y}] \
+            w 14 l 2 {*}$contacts
+
+        # mirror source to VDD
+        rect metal1 [expr {$xm - $strip_outer}] $strip_end [expr {$xm - $strip_inner}] $ring_y
+
+        # mirror drain to cascode source
+        rect metal1 [expr {$xm + $strip_inner}] [expr {$y - 3.0}] [expr {$xc - $cascode_strip_inner}] [expr {$y + 3.0}]
+
+        if {$kind eq "D"} {
+            rect metal1 [expr {$xm + $strip_inner}] $strip_end [expr {$xm + $strip_outer}] $ring_y
+            rect metal1 [expr {$xc - $cascode_strip_outer}] $strip_end [expr {$xc - $cascode_strip_inner}] $ring_y
+            rect metal1 [expr {$xc + $cascode_strip_inner}] $strip_end [expr {$xc + $cascode_strip_outer}] $ring_y
+            rect metal1 [expr {$xm - $strip_outer}] $pad_edge [expr {$xm - 4.9}] $tie_end
+            rect metal1 [expr {$xc - $cascode_strip_outer}] $pad_edge [expr {$xc - 0.9}] $tie_end
+            continue
+        }
+
+        # gates to VG and PC
+        set pad_inside [expr {$pad_edge + $flip * 0.1}]
+        vwire metal1 $xm $pad_inside [expr {[bus_at VG $row] - $flip * 0.2}] 0.6
+        via1 $xm [bus_at VG $row]
+        vwire metal1 $xc $pad_inside [expr {[bus_at PC $row] - $flip * 0.2}] 0.4
+        via1 $xc [bus_at PC $row]
+
+        # cascode drain to its branch
+        set drain_y [bus_at [dict get $drain_net $kind] $row]
+        set drop_x [expr {$xc + $cascode_strip_inner + 0.32}]
+        rect metal1 [expr {$drop_x - 0.2}] [expr {$y - $flip * 6.0}] [expr {$drop_x + 0.2}] [expr {$drain_y - $flip * 0.2}]
+        via1 $drop_x $drain_y
+    }
+
+    ring_strap [expr {$row_x0 + 0.3}] [expr {$row_x1 - 0.3}] $ring_y
 }
 
-# A trunk up to its bus
+foreach y $bus_y {
+    hwire metal2 $row_x0 $row_x1 $y 0.5
+}
+
+# VDD straps of both rows joined past the array ends
+set vdd_top    [expr {$mirror_y + $ring_half_y}]
+set vdd_bottom [expr {$mirror_y - $row_pitch - $ring_half_y}]
+foreach y [list $vdd_top $vdd_bottom] {
+    hwire metal1 [expr {$row_x0 - 1.3}] [expr {$row_x1 + 1.3}] $y 0.4
+}
+foreach x [list [expr {$row_x0 - 1.0}] [expr {$row_x1 + 1.0}]] {
+    vwire metal1 $x [expr {$vdd_bottom - 0.2}] [expr {$vdd_top + 0.2}] 0.6
+}
+
+# A trunk up through both A buses
 lassign [dict get $net_position A] trunk unit_y
-via2 $trunk $bus_y(A)
-vwire metal3 $trunk $unit_y $bus_y(A) 0.4
+foreach index [lsearch -all -exact $channel_buses A] {
+    via2 $trunk [lindex $bus_y $index]
+}
+vwire metal3 $trunk $unit_y [bus_at A 0] 0.4
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-pin VG  metal2 [expr {$row_x0 + 1.0}] $bus_y(VG) 1
-pin A   metal2 [expr {$row_x0 + 1.0}] $bus_y(A)  2
-pin DB  metal2 [expr {$row_x0 + 1.0}] $bus_y(DB) 3
+set pin_x [expr {$row_x0 + 1.0}]
+pin VG  metal2 $pin_x [bus_at VG 0] 1
+pin A   metal2 $pin_x [bus_at A 0]  2
+pin DB  metal2 $pin_x [bus_at DB 0] 3
 pin E   metal2 0 $e_rail_y 4
-pin DO  metal2 [expr {$row_x0 + 1.0}] $bus_y(DO) 5
-pin PC  metal2 [expr {$row_x0 + 1.0}] $bus_y(PC) 6
-pin VDD metal1 0 [expr {$ring_top + 0.15}] 7
+pin DO  metal2 $pin_x [bus_at DO 0] 5
+pin PC  metal2 $pin_x [bus_at PC 0] 6
+pin VDD metal1 0 [expr {$vdd_top + 0.15}] 7
 pin VSS metal1 [expr {-$ring_x1 - 1.0}] [expr {[lindex $ring_lines end] + 0.15}] 8
 
 # ------------------------------------------------------------------------------

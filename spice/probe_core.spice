@@ -61,11 +61,15 @@ xo6 DO VG PC VDD probe_mirror_unit
 xo7 DO VG PC VDD probe_mirror_unit
 xo8 DO VG PC VDD probe_mirror_unit
 
-* array end dummies, mirror and cascode
+* row end dummies, mirror and cascode, two rows
 xmd1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8     w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmd2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8     w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmd3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8     w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmd4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8     w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xcd1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2  ad=4.06 as=4.06 pd=28.58 ps=28.58
 xcd2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2  ad=4.06 as=4.06 pd=28.58 ps=28.58
+xcd3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2  ad=4.06 as=4.06 pd=28.58 ps=28.58
+xcd4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2  ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * Q1, centre of the 3x3 array
 xq1  VSS VSS A    sky130_fd_pr__pnp_05v5_W3p40L3p40 $ W3p40L3p40 for 0.22 % Is matching
