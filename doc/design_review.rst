@@ -246,7 +246,7 @@ names the fix as built and the run or test that covers it.
    * - R25
      - The resistors take about 0.31 mm^2 against 0.03 mm^2 for the rest.
      - minor
-     - No change. The drawn core is 104,870 um^2, most of it the emitter
+     - No change. The drawn core is 113,520 um^2, most of it the emitter
        legs. The datasheet will give the area of each block.
      - pending: ``datasheet``.
 
@@ -362,8 +362,16 @@ mismatch by hand.
        reading by -0.22 C to -0.41 C (hand estimate), and the gradient bench
        heats only the pnp units.
      - serious
-     - MIRROR_FIX
-     - MIRROR_COVER
+     - The mirror is two cross-coupled rows, O O A B O O over O O B A O O,
+       with a dummy at each row end. A and B now have equal second moments
+       along x and y (0.25 column and row pitch squared each). Along a
+       diagonal they still differ by their cross term, 171 um^2 against
+       3975 um^2 for the old row along x, which scales the estimate to about
+       0.01 C to 0.02 C (hand estimate, not simulated).
+     - ``tests/layout.test`` on the drawn table (coincident centroids, equal
+       A and B moments; the old row fails it). The ``gradient`` bench heats
+       only the pnp units, as the specification's row defines the gradient,
+       so no simulation covers the mirror's share.
    * - V5
      - P9 leaves the bias of the PTAT copy's nfet mirror open. With a
        stacked-diode cascode at ss, -40 C, 1.62 V and low resistors, the

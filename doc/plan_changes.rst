@@ -107,11 +107,13 @@ tt (1.8 V, 25 C) unless a corner is named.
    * - P10
      - The drawn core has the pnp array, the emitter legs and the mirror
        array with a ring of dummies.
-     - The mirror is one row, D O B O O A O O A O O B O D, with a dummy
-       mirror unit and cascode at each end. Each emitter leg is one row of
-       32 units with a dummy unit at each end, four rows on each side of the
-       3x3 pnp array. The schematic carries the same dummies (two mirror
-       devices, two cascodes, sixteen resistor units) and no wire-load
-       estimates, which the extraction replaces.
-     - The row order puts the A, B and output centroids on one point. A
-       ring around a single row adds area without changing the centroid.
+     - The mirror is two cross-coupled rows, O O A B O O over O O B A O O,
+       with a dummy mirror unit and cascode at each row end. Each emitter
+       leg is one row of 32 units with a dummy unit at each end, four rows
+       on each side of the 3x3 pnp array. The schematic carries the same
+       dummies (four mirror devices, four cascodes, sixteen resistor units)
+       and no wire-load estimates, which the extraction replaces.
+     - The A, B and output centroids coincide, and A and B have equal
+       second moments along both axes (finding V4). Dummies at the row ends
+       give every active unit the same neighbours, which a ring would not
+       improve.

@@ -80,7 +80,7 @@ The stretch supply shift (0.23 C against 0.1 C) and the OTA gain at slow_cold (7
 
 ## 4. Layout
 
-The core is drawn by `layout/probe_core.tcl`, a Magic script run headless by `make layout`, from the kit's device generators with the wiring written in the script. The nine pnp units form a 3x3 at the kit's 6.44 um pitch with Q1 in the centre, and each Q2 unit has its own emitter leg, one row of 32 resistor units with a dummy at each end, four rows on each side of the array. The twelve mirror units and their cascodes sit in one row, D O B O O A O O A O O B O D, whose A, B and output centroids coincide. The GDS is built into `build/layout/` and is not committed. `make layout-png` renders the picture below from it with KLayout.
+The core is drawn by `layout/probe_core.tcl`, a Magic script run headless by `make layout`, from the kit's device generators with the wiring written in the script. The nine pnp units form a 3x3 at the kit's 6.44 um pitch with Q1 in the centre, and each Q2 unit has its own emitter leg, one row of 32 resistor units with a dummy at each end, four rows on each side of the array. The twelve mirror units and their cascodes form two cross-coupled rows, O O A B O O over O O B A O O, each with a dummy unit at both ends, so the A, B and output centroids coincide and A and B have equal second moments along both axes. The GDS is built into `build/layout/` and is not committed. `make layout-png` renders the picture below from it with KLayout.
 
 ![probe_core layout](doc/probe_core_layout.png)
 
@@ -88,10 +88,10 @@ The core's own sign-off (`signoff/probe_core.toml`) gives these figures, from th
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 104,870 um^2 (about 455 um x 231 um) | CORE_RUN |
-| Wiring capacitance | 1762 fF | CORE_RUN |
+| Area | 113,520 um^2 (about 455 um x 249 um) | CORE_RUN |
+| Wiring capacitance | 1797 fF | CORE_RUN |
 | DRC errors | 0 | CORE_RUN |
-| LVS | match, 309 devices, 8 ports | CORE_RUN |
+| LVS | match, 313 devices, 8 ports | CORE_RUN |
 
 ## 5. Getting started
 
