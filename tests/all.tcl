@@ -18,8 +18,14 @@ proc ::tcltest::cleanupTestsHook {} {
     set failed  $::tcltest::numTests(Failed)
     set skipped $::tcltest::numTests(Skipped)
 }
-::tcltest::runAllTests
+set broken [::tcltest::runAllTests]
 
+# A test file that stops with an error reports no failed test, so it is
+# counted as one failure here.
+if {$broken && $failed == 0} {
+    puts "a test file stopped with an error"
+    set failed 1
+}
 if {$passed + $failed == 0} {
     puts "no test ran"
     exit 1

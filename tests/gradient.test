@@ -8,23 +8,38 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches gradient.tcl]
 
-proc slurp {name} {
-    global here
-    set in [open [file join $here cases gradient $name]]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# 3x3 at 1288 units pitch, 1340 units a cell, rows e1 e2 e3 / e4 A e5 / e6 e7 e8
-# from the top. Outer edges are 3916 units apart, so a corner unit centre sits
-# 1288 / 3916 of the span from the middle: 0.6578 C for 2 C.
-set boxes  [slurp array_boxes.txt]
-set flat   [slurp array_flat.ext]
+# ------------------------------------------------------------------------------
+# Synthetic 3x3 array
+# ------------------------------------------------------------------------------
+# Magic's instance lines and flat device lines for a 3x3 at 1288 units pitch,
+# 1340 units a cell, rows e1 e2 e3 / e4 A e5 / e6 e7 e8 from the top. Outer
+# edges are 3916 units apart, so a corner unit centre sits 1288 / 3916 of the
+# span from the middle: 0.6578 C for 2 C.
+
+proc array_text {} {
+    set boxes "Reading \"probe_core\".\n"
+    set flat "timestamp 0\nversion 8.3\ntech sky130A\nstyle ngspice()\nscale 1000 1 500000\n"
+    set row 0
+    foreach line {{e1 e2 e3} {e4 A e5} {e6 e7 e8}} {
+        set column 0
+        foreach net $line {
+            set llx [expr {$column * 1288}]
+            set lly [expr {(2 - $row) * 1288}]
+            append boxes "pnp q_[string tolower $net] $llx $lly [expr {$llx + 1340}] [expr {$lly + 1340}]\n"
+            append flat "device msubckt sky130_fd_pr__pnp_05v5_W3p40L3p40 [expr {$llx + 153}] [expr {$lly + 153}]"
+            append flat " [expr {$llx + 154}] [expr {$lly + 154}] \"None\" \"VSS\" 0 0 \"$net\" 0 462400,2720 \"VSS\" 0 0\n"
+            incr column
+        }
+        incr row
+    }
+    list $boxes $flat
+}
+
+lassign [array_text] boxes flat
 set corner [expr {2.0 * 1288 / 3916}]
 
 # ------------------------------------------------------------------------------

@@ -78,6 +78,21 @@ The same run printed these supporting figures.
 
 The stretch supply shift (0.23 C against 0.1 C) and the OTA gain at slow_cold (79.4 dB against the plan's 80 dB) are open. The gradient and model rows have no bench yet. Every open item is listed in `signoff/pending`.
 
+The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup`) at commit 1c5e6a7, with the core extracted from its layout while its mirror was still one row. They were not rerun after the mirror was redrawn as two rows, which changes only the core's wiring capacitance. Every row was met. The start-up runs are at 1.62 V.
+
+| Figure | ss, -40 C, low R | ss, 125 C | ff, -40 C | ff, 125 C, 1.62 V | ff, high R |
+|---|---|---|---|---|---|
+| Core loop phase margin | 67.6 deg | 66.5 deg | 67.1 deg | 61.5 deg | 69.4 deg |
+| OTA gain / CMRR | 80.6 / 92.9 dB | 81.8 / 99.8 dB | 81.2 / 107.7 dB | 82.0 / 87.0 dB | 81.2 / 111.4 dB |
+| OTA tail / pair VSD | 0.23 / 0.92 V | 0.86 / 0.42 V | 0.75 / 0.80 V | 1.01 / 0.30 V | 0.84 / 0.60 V |
+| Buffer phase margin, worst slope code | 72.7 deg | 72.4 deg | 73.1 deg | 63.7 deg | 78.1 deg |
+| Reference-leg phase margin | 65.5 deg | 72.0 deg | 63.1 deg | 73.0 deg | 63.3 deg |
+| Offset step I_U R_foot | 1.889 mV | 1.890 mV | 1.892 mV | 1.889 mV | 1.891 mV |
+| Slope span down / up | -7.26 / +6.80 % | -7.27 / +6.82 % | -7.26 / +6.80 % | -7.27 / +6.82 % | -7.27 / +6.81 % |
+| Offset span down / up | -15.05 / +14.12 C | -15.05 / +14.11 C | -15.09 / +14.15 C | -15.05 / +14.11 C | -15.13 / +14.18 C |
+| Settling after a 10 us ramp | 32.3 us | 35.7 us | 29.3 us | 29.4 us | 30.8 us |
+| Start-up reading less its expected value | -0.69 C | -0.06 C | -0.70 C | +0.25 C | -0.63 C |
+
 ## 4. Layout
 
 The core is drawn by `layout/probe_core.tcl`, a Magic script run headless by `make layout`, from the kit's device generators with the wiring written in the script. The nine pnp units form a 3x3 at the kit's 6.44 um pitch with Q1 in the centre, and each Q2 unit has its own emitter leg, one row of 32 resistor units with a dummy at each end, four rows on each side of the array. The twelve mirror units and their cascodes form two cross-coupled rows, O O A B O O over O O B A O O, each with a dummy unit at both ends, so the A, B and output centroids coincide and A and B have equal second moments along both axes. The GDS is built into `build/layout/` and is not committed. `make layout-png` renders the picture below from it with KLayout.
