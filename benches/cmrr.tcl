@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval ::gorse::cmrr {
     namespace export responses measure
 
@@ -53,33 +55,8 @@ proc ::gorse::cmrr::Magnitude {a} {
 # parts of p1 n1 out1 p2 n2 out2 (wrdata order, one header line).
 
 proc ::gorse::cmrr::Read {file} {
-    if {![file readable $file]} {
-        Fail "cannot read '$file'"
-    }
-    set in [open $file]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-
-    set rows {}
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 13} {
-            Fail "$file: row '$line' does not hold 13 columns"
-        }
-        foreach value $line {
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                Fail "$file: value '$value' is not a finite number"
-            }
-        }
-        set frequency [lindex $line 0]
-        if {$frequency <= $previous || $frequency <= 0} {
-            Fail "$file: frequency $frequency does not rise"
-        }
-        set previous $frequency
-        lappend rows $line
-    }
-    if {[llength $rows] == 0} {
-        Fail "$file: no frequency rows"
+    if {[catch {::gorse::wrdata::rows $file 13 1} rows]} {
+        Fail $rows
     }
     return $rows
 }

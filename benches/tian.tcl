@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval ::gorse::tian {
     namespace export loop_gain margin worst
 
@@ -26,33 +28,8 @@ proc ::gorse::tian::Fail {message} {
 proc ::gorse::tian::Read {file} {
     variable min_rows
 
-    if {![file readable $file]} {
-        Fail "cannot read '$file'"
-    }
-    set in [open $file]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-
-    set rows {}
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 9} {
-            Fail "$file: row '$line' does not hold 9 columns"
-        }
-        foreach value $line {
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                Fail "$file: value '$value' is not a finite number"
-            }
-        }
-        set frequency [lindex $line 0]
-        if {$frequency <= $previous || $frequency <= 0} {
-            Fail "$file: frequency $frequency does not rise"
-        }
-        set previous $frequency
-        lappend rows $line
-    }
-    if {[llength $rows] < $min_rows} {
-        Fail "$file: [llength $rows] rows, at least $min_rows needed"
+    if {[catch {::gorse::wrdata::rows $file 9 $min_rows} rows]} {
+        Fail $rows
     }
     return $rows
 }
