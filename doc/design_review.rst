@@ -215,7 +215,7 @@ names the fix as built and the run or test that covers it.
        the two yield points at 1.62 V (about 50 s), and the three nominal
        runs sweep 1.62 V, 1.8 V and 1.98 V in 15 C steps. The bench tells
        them apart by ``SIGNOFF_SEED``. The two sign-off configurations run
-       side by side, the channel's on seven cores and the core's on one.
+       side by side, the channel's on six cores and the core's on two.
      - CI time of ``make test``, given per configuration in the README.
    * - R22
      - The code pins stood at full level from t = 0, and a 15 C window
