@@ -139,7 +139,7 @@ part stands on the pending list in ``signoff/pending``.
      - The OTA's gain and CMRR set the supply term, and the plan gave
        neither.
      - serious
-     - In the channel the OTA gain is 82.1 dB at tt and 82.6 dB at
+     - In the channel the OTA gain is 82.1 dB at tt and 82.5 dB at
        fast_hot but 79.4 dB at slow_cold, short of the 80 dB target. The
        CMRR, measured with equal amplitudes since R18, is 93.9 dB or more at
        every locked corner. The gain shortfall is open (see
@@ -223,8 +223,10 @@ names the fix as built and the run or test that covers it.
      - minor
      - In the start-up and idd benches each code pin follows VDD through
        1 kOhm. The window is 1.5 C about the expected reading. A live
-       channel missed it by at most 0.42 C at the locked corners and
-       0.83 C at the crossings, and a dead reference leg by 2.5 C to 7.8 C.
+       channel read at most 0.63 C from its expected value at the locked
+       corners (sign-off run of 88215d7) and 0.70 C at the crossings. A
+       reference leg held dead read 2.5 C to 7.8 C from it (runs on the
+       schematic core before plan change P9), and the benches refused it.
      - ``startup``, ``startup_slow`` and ``idd``; fault
        ``reference_startup_removed``.
    * - R23

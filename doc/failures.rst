@@ -85,7 +85,8 @@ schematic at the corner named, or from the extracted core where a note says so.
    After 1.10 the OTA's in-loop gain is 79.4 dB at slow_cold, against the
    plan's 80 dB for a supply term under 0.2 C. It is 82.1 dB at tt and
    82.5 dB at fast_hot. No locked row uses it. The measured supply shift after
-   trim is 0.21 C, which misses only the 0.1 C stretch row. This is open.
+   trim is 0.23 C at every corner (sign-off run of 88215d7, extracted core),
+   which misses only the 0.1 C stretch row. This is open.
 
 1.12 CMRR short at fast_hot
    Measured with equal amplitudes (R18), the OTA gave 105.9, 95.0 and

@@ -45,24 +45,26 @@ The top subcircuit `gorse_probe` in `spice/gorse_probe.spice` has these ports, i
 
 ## 3. Results
 
-The table gives the figures of the schematic, every block at transistor level with estimated wire loads, from the sign-off run of commit aebb7d1 (`bash .ci/run` in a clean clone, which runs `signoff run signoff/gorse_probe.toml`). The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged.
+The table gives the figures of the sign-off run of commit 88215d7 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on both configurations). Every bench simulated the core from its extracted layout and the other four blocks as schematics with estimated wire loads. The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.45 C | | | transfer |
-| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 8.02 C | | | untrimmed |
-| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.56 C | 0.77 C | 0.46 C | trim |
-| Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 1.17 C) | | trim |
+| Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.52 C | | | transfer |
+| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 8.71 C | | | untrimmed |
+| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.51 C | 0.62 C | 0.57 C | trim |
+| Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 0.96 C) | | trim |
+| Reading shift under a 2 C gradient across the pnp array | 0.2 C at tt | 0.029 C | | | gradient |
 | Slope span down / up | -6 % / +6 % | -7.27 / +6.81 % | -7.26 / +6.80 % | -7.27 / +6.82 % | span |
-| Offset span down / up | -12 C / +12 C | -15.18 / +14.24 C | -14.98 / +14.05 C | -14.93 / +14.00 C | span |
-| Settling after a 10 us ramp to 1.62 V | 50 us | 30.3 us | 33.2 us | 27.3 us | startup |
-| Settling after a 1 ms ramp to 1.62 V | 1050 us | 1002.4 us | 1004.5 us | 1001.5 us | startup_slow |
-| Core loop phase margin | 50 deg | 64.0 deg | 68.2 deg | 57.5 deg | loop |
-| Buffer phase margin through the tap tree | 50 deg | 74.7 deg | 80.1 deg | 66.3 deg | buffer |
-| Reference-leg phase margin | 50 deg | 65.7 deg | 62.0 deg | 72.7 deg | reference |
-| Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 42.8 uA | | | idd |
-| Error after trim at typical (stretch) | 1.0 C | 0.56 C | | | trim |
-| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.23 C | 0.23 C | 0.22 C | trim |
+| Offset span down / up | -12 C / +12 C | -15.13 / +14.18 C | -15.06 / +14.12 C | -15.08 / +14.14 C | span |
+| Settling after a 10 us ramp to 1.62 V | 50 us | 32.7 us | 36.2 us | 29.3 us | startup |
+| Settling after a 1 ms ramp to 1.62 V | 1050 us | 1002.3 us | 1004.3 us | 1001.5 us | startup_slow |
+| Core loop phase margin | 50 deg | 67.3 deg | 71.2 deg | 60.8 deg | loop |
+| Buffer phase margin through the tap tree | 50 deg | 74.8 deg | 80.1 deg | 66.3 deg | buffer |
+| Reference-leg phase margin | 50 deg | 65.8 deg | 62.1 deg | 72.7 deg | reference |
+| Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 46.3 uA | | | idd |
+| Output-to-branch-B ratio error of the drawn core | 0.1 % | 0.030 % | 0.046 % | 0.019 % | core |
+| Error after trim at typical (stretch) | 1.0 C | 0.51 C | | | trim |
+| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.23 C | 0.23 C | 0.23 C | trim |
 
 The same run printed these supporting figures.
 
@@ -71,12 +73,16 @@ The same run printed these supporting figures.
 | dVBE at 25 C | 54.10 mV | | | transfer |
 | Output-to-branch-B current ratio at -40 C / 125 C | 4.0012 / 3.9996 | | | transfer |
 | Output-to-branch-B current ratio at 1.62 V / 1.98 V | 4.0002 / 4.0002 | | | transfer |
-| OTA gain / CMRR in the loop | 82.1 / 111.9 dB | 79.4 / 101.1 dB | 82.5 / 86.1 dB | loop |
-| OTA tail / pair VSD | 0.74 / 0.67 V | 0.25 / 0.92 V | 1.36 / 0.30 V | loop |
-| Offset step I_U R_foot | 1.898 mV | 1.904 mV | 1.886 mV | reference |
-| DAC shape m, -40 to 25 C / 25 to 125 C | +0.04 / -0.01 | +0.06 / +0.03 | +0.02 / -0.04 | reference |
+| Reading shift along x / y / either diagonal | 0.029 / 0.029 / 0.015 C | | | gradient |
+| Q2 unit current shares under the x gradient, lowest / highest | 0.975 / 1.025 | | | gradient |
+| OTA gain / CMRR in the loop | 82.1 / 111.1 dB | 79.4 / 95.7 dB | 82.5 / 93.9 dB | loop |
+| OTA tail / pair VSD | 0.74 / 0.66 V | 0.25 / 0.92 V | 1.36 / 0.30 V | loop |
+| Offset step I_U R_foot | 1.891 mV | 1.890 mV | 1.892 mV | reference |
+| DAC shape m, -40 to 25 C / 25 to 125 C | +0.011 / -0.015 | +0.013 / -0.015 | +0.011 / -0.013 | reference |
+| PTAT copy / its cascode VSD | 0.27 / 0.95 V | 0.19 / 0.80 V | 0.40 / 1.05 V | reference |
+| Trimmed codes, slope / offset | 15 / 18 | 15 / 18 | 14 / 19 | trim |
 
-The stretch supply shift (0.23 C against 0.1 C) and the OTA gain at slow_cold (79.4 dB against the plan's 80 dB) are open. The gradient and model rows have no bench yet. Every open item is listed in `signoff/pending`.
+The stretch supply shift (0.23 C against 0.1 C) and the OTA gain at slow_cold (79.4 dB against the plan's 80 dB) are open. The model row has no bench yet. Every open item is listed in `signoff/pending`.
 
 The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup`) at commit 1c5e6a7, with the core extracted from its layout while its mirror was still one row. They were not rerun after the mirror was redrawn as two rows, which changes only the core's wiring capacitance. Every row was met. The start-up runs are at 1.62 V.
 
@@ -103,10 +109,10 @@ The core's own sign-off (`signoff/probe_core.toml`) gives these figures, from th
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 113,520 um^2 (about 455 um x 249 um) | CORE_RUN |
-| Wiring capacitance | 1797 fF | CORE_RUN |
-| DRC errors | 0 | CORE_RUN |
-| LVS | match, 313 devices, 8 ports | CORE_RUN |
+| Area | 113,520 um^2 (about 455 um x 249 um) | sign-off run of 88215d7 |
+| Wiring capacitance | 1797 fF | sign-off run of 88215d7 |
+| DRC errors | 0 | sign-off run of 88215d7 |
+| LVS | match, 313 devices, 8 ports | sign-off run of 88215d7 |
 
 ## 5. Getting started
 
