@@ -216,7 +216,9 @@ names the fix as built and the run or test that covers it.
        runs sweep 1.62 V, 1.8 V and 1.98 V in 15 C steps. The bench tells
        them apart by ``SIGNOFF_SEED``. The two sign-off configurations run
        side by side, the channel's on six cores and the core's on two.
-     - CI time of ``make test``, given per configuration in the README.
+     - CI time of ``make test``: 50 minutes in the sign-off run of 88215d7,
+       so the 30-minute aim is missed and listed as ``ci_time`` in
+       ``signoff/pending``.
    * - R22
      - The code pins stood at full level from t = 0, and a 15 C window
        passed a channel whose DAC reference leg never started.

@@ -206,7 +206,12 @@ schematic at the corner named, or from the extracted core where a note says so.
    trim bench's 43 runs, each sweep point paying for gmin stepping (4.3). A
    mismatch sample now takes only its trim readings and the two yield points
    (about 50 s instead of about 200 s), and the two sign-off configurations
-   run side by side.
+   run side by side. The sign-off run of 88215d7 still took 50 minutes: the
+   channel's spec group 33.6 minutes and its faults 16.3 minutes, of which
+   the halved buffer Miller capacitor took 16.2 minutes over its three
+   corners. The loop, buffer, reference and transfer benches hold the real
+   top and its probed copy in one matrix, and every operating point of such
+   a deck takes several times as long as the channel alone. This is open.
 
 4.7 Device probes inside the core
    The transfer bench read the mirror currents from device parameters inside

@@ -142,6 +142,8 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 Today the channel's verdict is `SIGNOFF OPEN`. Every item that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints. The Verilog-A model, its bench and the datasheet are not built yet. The planted fault `core_startup_removed` is a listed miss, which also blocks `SIGNOFF PASS`: the core starts without its start-up at every corner tried, because with any small equal leakage into A and B, Q1 at eight times the current density puts A above B and the OTA pulls VG down by itself. The start-up stays in the product, and no case was found in which the core needs it.
 
+In the sign-off run of 88215d7, `make test` took 50 minutes on 8 cores: the channel's configuration 49.9 minutes (spec group 33.6, planted faults 16.3) with the core's 8.8 minutes beside it. That misses the 30-minute aim, which is listed as `ci_time`.
+
 The trim bench (`benches/trim.tcl`) drives one ngspice process through a pipe, so that the readings at 25 C and 105 C and the sweeps share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`. A nominal corner run sweeps 1.62 V, 1.8 V and 1.98 V in 15 C steps. A mismatch sample is judged only on the yield row, so it takes its two trim readings and the errors at -40 C and 125 C at 1.62 V. The bench tells the two apart by `SIGNOFF_SEED`, which signoff leaves empty for nominal runs.
 
 The gradient bench (`benches/gradient.tcl`) reads each pnp's box and emitter net from a flat Magic extraction of the built GDS, finds the same pnp in the simulated netlist by its emitter net, and sets each unit's `dtemp` for 2 C between the array's outer edges along x, y and both diagonals.
