@@ -234,6 +234,13 @@ schematic at the corner named, or from the extracted core where a note says so.
    live channel and passed a dead reference leg. The window is now taken
    about the junction plus fifteen steps.
 
+4.10 A test file that stopped counted as passed
+   In a clean clone the gradient tests could not open their input, because
+   ``.gitignore`` drops every ``*.ext`` file and the input was never
+   committed, and ``tests/all.tcl`` still printed 58 passed, 0 failed. The
+   runner now counts a test file that stops with an error as a failure, and
+   the gradient tests build their synthetic layout text themselves.
+
 5. Layout
 =========
 
@@ -250,3 +257,9 @@ schematic at the corner named, or from the extracted core where a note says so.
 5.3 Magic exits with 0 after a script error
    ``make layout`` therefore checks that the GDS was written instead of
    trusting the exit status.
+
+5.4 Mirror gates open after the two-row redraw
+   The first build of the cross-coupled mirror failed LVS with the gates of
+   all twelve active units unconnected. In the flipped lower row the gate
+   strap started on the wrong side of the gate pad. The strap now starts on
+   the side that faces the bus channel in both rows.
