@@ -329,15 +329,13 @@ proc ::gorse::gradient::main {} {
     puts $out ".end"
     close $out
 
-    if {[catch {exec ngspice -b $deck </dev/null 2>@1} output]} {
-        set log [open [file join $work ngspice.log] w]
-        puts $log $output
-        close $log
-        Stop "ngspice failed, see ngspice.log"
-    }
+    set failed [catch {exec ngspice -b $deck </dev/null 2>@1} output]
     set log [open [file join $work ngspice.log] w]
     puts $log $output
     close $log
+    if {$failed} {
+        Stop "ngspice failed, see ngspice.log"
+    }
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|doanalyses:)|aborted|singular|too small} $line]} {
             Stop "ngspice: $line"
