@@ -11,7 +11,8 @@ BENCHES := transfer untrimmed span startup startup_slow loop buffer reference id
 SIGNOFF_CORES := gorse_probe=6 probe_core=2
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png crossings lock clean
+.PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png model crossings lock clean \
+        model-parameters trim-samples model-sweep model-step model-trim records area
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -26,7 +27,7 @@ demo:
 # The configurations run side by side on their share of the cores, each into
 # its own log, which is printed with its run time once all have ended.
 
-test: layout
+test: layout model
 	@mkdir -p build
 	@tclsh tests/all.tcl | tee build/unit.log; test $${PIPESTATUS[0]} -eq 0
 	@echo "Open items (signoff/pending):"; cat signoff/pending
@@ -41,7 +42,7 @@ test: layout
 	exit $$status
 	@tail -n 1 build/unit.log
 
-unit:
+unit: model
 	tclsh tests/all.tcl
 
 signoff:
@@ -62,13 +63,54 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py
 
 # ------------------------------------------------------------------------------
+# Channel model
+# ------------------------------------------------------------------------------
+
+model:
+	@mkdir -p build/model
+	openvaf model/gorse_probe.va -o build/model/gorse_probe.osdi
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+# The parameters come from the model bench at each corner, and the line spread
+# from the trim bench's 40 mismatch samples at slow_cold. Each record reads
+# what those runs left in build/records.
+
+RECORD_CORNERS := tt,slow_cold,fast_hot
+
+model-parameters: layout model
+	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) -j 3 --out build/records/model
+
+trim-samples: layout model
+	signoff sim $(CONFIG) trim --corner slow_cold --samples 40 -j 6 --out build/records/trim_samples
+
+model-sweep: model
+	@mkdir -p build/records
+	set -o pipefail; tclsh model/records.tcl sweep | tee build/records/model_sweep.log
+
+model-step: model
+	@mkdir -p build/records
+	set -o pipefail; tclsh model/records.tcl step | tee build/records/model_step.log
+
+model-trim: model
+	@mkdir -p build/records
+	set -o pipefail; tclsh model/records.tcl trim | tee build/records/model_trim.log
+
+records: model-parameters trim-samples
+	$(MAKE) model-sweep model-step model-trim
+
+area:
+	tclsh doc/area.tcl
+
+# ------------------------------------------------------------------------------
 # One bench at one corner, for design work
 # ------------------------------------------------------------------------------
 
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-$(BENCHES): layout
+$(BENCHES): layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 core: layout

@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] pipe.tcl]
+
 namespace eval ::gorse::gradient {
     namespace export read_units read_pnps temperatures worst shares
 
@@ -296,38 +298,28 @@ proc ::gorse::gradient::main {} {
 
     # deck
     set deck [file join $work gradient.sp]
-    set out [open $deck w]
-    puts $out "* gorse-probe gradient run"
-    puts $out ".include $::env(SIGNOFF_HEADER)"
-    puts $out ".include $::env(SIGNOFF_NETLIST)"
-    puts $out ".param slope=16 offset=16"
-    puts $out ".include [file join $root benches channel.inc]"
-    puts $out ".option num_threads=1"
-    puts $out "vsupply supply 0 \{vdd\}"
-    puts $out "rsupply supply vdd 1"
-    puts $out ".control"
+    set lines [list .control]
     set runs [concat none [dict keys $directions]]
     foreach run $runs {
         if {$run ne "none"} {
             set offsets [temperatures $units [dict get $directions $run]]
             dict for {emitter offset} $offsets {
                 set device [dict get $pnps $emitter]
-                puts $out "alter @q.xdut.xcore.$device.qsky130_fd_pr__pnp_05v5_w3p40l3p40\[dtemp\] = [format %.6f $offset]"
+                lappend lines "alter @q.xdut.xcore.$device.qsky130_fd_pr__pnp_05v5_w3p40l3p40\[dtemp\] = [format %.6f $offset]"
             }
         }
-        puts $out "op"
-        puts $out "let core = v(xdut.db) - v(xdut.e)"
-        puts $out "let reading = v(vout) / 2m - 273.15"
-        puts $out "echo \"@@ $run core \$&core\""
-        puts $out "echo \"@@ $run reading \$&reading\""
+        lappend lines "op"
+        lappend lines "let core = v(xdut.db) - v(xdut.e)"
+        lappend lines "let reading = v(vout) / 2m - 273.15"
+        lappend lines "echo \"@@ $run core \$&core\""
+        lappend lines "echo \"@@ $run reading \$&reading\""
         foreach emitter $legs {
-            puts $out "let drop = v(xdut.e) - v(xdut.xcore.$emitter)"
-            puts $out "echo \"@@ $run $emitter \$&drop\""
+            lappend lines "let drop = v(xdut.e) - v(xdut.xcore.$emitter)"
+            lappend lines "echo \"@@ $run $emitter \$&drop\""
         }
     }
-    puts $out ".endc"
-    puts $out ".end"
-    close $out
+    lappend lines .endc
+    ::gorse::pipe::deck $deck "gorse-probe gradient run" $lines
 
     set failed [catch {exec ngspice -b $deck </dev/null 2>@1} output]
     set log [open [file join $work ngspice.log] w]

@@ -241,6 +241,15 @@ schematic at the corner named, or from the extracted core where a note says so.
    runner now counts a test file that stops with an error as a failure, and
    the gradient tests build their synthetic layout text themselves.
 
+4.11 Source stepping found a second operating point
+   Setting ``gminsteps=0``, so that each temperature point is solved by
+   source stepping instead of gmin stepping, cut the model bench's time by
+   about a third, and a lone operating point matched the usual one within
+   20 nV at all three corners. In the model bench's sequence of code and
+   supply changes at tt, though, it settled at 1.01 V instead of 0.60 V with
+   1.7 times the core current, which the 5 mV core check does not refuse.
+   The option was dropped, and every bench keeps the kit's gmin stepping.
+
 5. Layout
 =========
 

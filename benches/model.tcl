@@ -1,0 +1,265 @@
+# ==============================================================================
+# model.tcl   channel model parameters and agreement at one corner
+# ==============================================================================
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches pipe.tcl]
+namespace import ::gorse::pipe::*
+
+::gorse::pipe::require model SIGNOFF_VDD
+set work       $::env(SIGNOFF_DIR)
+set corner_vdd $::env(SIGNOFF_VDD)
+set osdi       [file join $root build model gorse_probe.osdi]
+if {![file exists $osdi]} {
+    fail "no compiled model at $osdi (make model)"
+}
+
+set kelvin   273.15
+set t_ref    298.15
+set gain     2.0e-3
+set supplies {1.62 1.98}
+set temps    {-40 25 125}
+set vdd_ref  1.8
+
+# The extraction uses slope 20 and offset 20 (bits 2 and 4). The comparison
+# pairs lie on both sides of 16 with OFFSET3 equal to OFFSET4, which the
+# extraction codes never have, so a DAC whose two upper bits are exchanged
+# cannot hide in the extracted step.
+set step_code   20
+set comparisons {{10 26} {23 5}}
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+set deck [file join $work channel.sp]
+deck $deck "gorse-probe model extraction"
+start $deck
+set probes {v(vout) v(xdut.db) v(xdut.e)}
+
+pins $corner_vdd 16 16
+core_alive
+
+# Readings at the three temperatures, one supply and one code pair. The
+# temperatures are not evenly spaced, so the ends and the middle are two runs.
+proc readings {supply slope offset} {
+    global probes temps
+    lassign $temps cold room hot
+    pins $supply $slope $offset
+    set ends [sweep "dc temp $cold $hot [expr {$hot - $cold}]" $probes 2]
+    set middle [sweep "dc temp $room $room 1" $probes 1]
+    set data [list [lindex $ends 0] [lindex $middle 0] [lindex $ends 1]]
+    core_rows $data 2 "at $supply V, codes $slope and $offset"
+    set values {}
+    foreach row $data temp $temps {
+        if {abs([lindex $row 0] - $temp) > 1e-6} {
+            fail "sweep row at [lindex $row 0] C, not $temp C"
+        }
+        lappend values [lindex $row 1]
+    }
+    puts "channel codes $slope $offset at $supply V: [join [lmap temp $temps value $values {format {%.0f C %.6f V} $temp $value}] {, }]"
+    return $values
+}
+
+# One reading at one temperature.
+proc reading {supply slope offset temp} {
+    global probes
+    pins $supply $slope $offset
+    set data [sweep "dc temp $temp $temp 1" $probes 1]
+    core_rows $data 2 "at $temp C, codes $slope and $offset"
+    puts "channel codes $slope $offset at $supply V: [format {%.0f C %.6f V} $temp [lindex $data 0 1]]"
+    return [lindex $data 0 1]
+}
+
+# untrimmed line at each supply
+foreach supply $supplies {
+    set untrimmed($supply) [readings $supply 16 16]
+}
+
+# slope and offset steps at the low supply, against its untrimmed readings
+lassign $temps cold room hot
+set low         [lindex $supplies 0]
+set base        [lindex $untrimmed($low) 1]
+set base_hot    [lindex $untrimmed($low) 2]
+set sloped      [reading $low $step_code 16 $room]
+set shifted     [reading $low 16 $step_code $room]
+set shifted_hot [reading $low 16 $step_code $hot]
+
+# channel at the comparison pairs
+foreach pair $comparisons {
+    foreach supply $supplies {
+        set channel($pair,$supply) [readings $supply {*}$pair]
+    }
+}
+finish
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+# The three temperatures fix the line and its bow at each supply exactly.
+# The bow is kept as their mean, and the line at the reference supply and its
+# change per volt are interpolated.
+
+proc fit {temps values} {
+    global kelvin t_ref
+    lassign [lmap temp $temps {expr {$temp + $kelvin - $t_ref}}] x0 x1 x2
+    lassign $values y0 y1 y2
+    set first  [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set second [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set curvature [expr {($second - $first) / ($x2 - $x0)}]
+    set slope [expr {$first - $curvature * ($x0 + $x1)}]
+    set value [expr {$y0 - $slope * $x0 - $curvature * $x0 * $x0}]
+    return [list $slope [expr {$value - $slope * $t_ref}] $curvature]
+}
+
+lassign $supplies low high
+lassign [fit $temps $untrimmed($low)]  slope_low  intercept_low  curvature_low
+lassign [fit $temps $untrimmed($high)] slope_high intercept_high curvature_high
+set span [expr {$high - $low}]
+set supply_slope     [expr {($slope_high - $slope_low) / $span}]
+set supply_intercept [expr {($intercept_high - $intercept_low) / $span}]
+set line_slope       [expr {$slope_low + $supply_slope * ($vdd_ref - $low)}]
+set line_intercept   [expr {$intercept_low + $supply_intercept * ($vdd_ref - $low)}]
+set line_curvature   [expr {($curvature_low + $curvature_high) / 2.0}]
+
+set codes         [expr {$step_code - 16}]
+set slope_step    [expr {($sloped / $base - 1.0) / $codes}]
+set offset_step_room [expr {($shifted - $base) / $codes}]
+set offset_step_hot  [expr {($shifted_hot - $base_hot) / $codes}]
+if {$slope_step <= 0 || $offset_step_room <= 0 || $offset_step_hot <= 0} {
+    fail "steps do not rise with their codes (slope $slope_step, offset $offset_step_room V and $offset_step_hot V)"
+}
+set dac_shape [expr {log($offset_step_hot / $offset_step_room)
+                     / log(($hot + $kelvin) / ($room + $kelvin))}]
+set offset_step [expr {$offset_step_room * pow($t_ref / ($room + $kelvin), $dac_shape)}]
+
+set parameters [list \
+    line_slope       $line_slope \
+    line_intercept   $line_intercept \
+    line_curvature   $line_curvature \
+    vdd_ref          $vdd_ref \
+    supply_slope     $supply_slope \
+    supply_intercept $supply_intercept \
+    slope_step       $slope_step \
+    offset_step      $offset_step \
+    dac_shape        $dac_shape]
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# Each comparison pair gets its own model instance, with code pins that follow
+# the supply through unity-gain sources.
+
+set deck [file join $work model.sp]
+set out [open $deck w]
+puts $out "* gorse-probe model at the extracted parameters"
+puts $out ".option num_threads=1"
+puts $out "vdd vdd 0 $vdd_ref"
+set card ".model channel gorse_probe_model"
+foreach {name value} $parameters {
+    append card " $name=[format %.9g $value]"
+}
+puts $out $card
+set index 0
+foreach pair $comparisons {
+    set nodes {}
+    foreach pins {slope offset} code $pair {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set node ${pins}${bit}_$index
+            puts $out "e$node $node 0 vdd 0 [expr {($code >> $bit) & 1}]"
+            lappend nodes $node
+        }
+    }
+    puts $out "iheat_$index 0 heat_$index 0"
+    puts $out "nchannel_$index vdd 0 vout_$index [join $nodes] heat_$index channel"
+    puts $out "cload_$index vout_$index 0 10p"
+    incr index
+}
+puts $out ".control"
+puts $out "pre_osdi $osdi"
+puts $out "set wr_singlescale"
+puts $out "set wr_vecnames"
+lassign $temps cold room hot
+foreach supply $supplies {
+    set vectors {}
+    for {set index 0} {$index < [llength $comparisons]} {incr index} {
+        lappend vectors v(vout_$index)
+    }
+    puts $out "alter vdd dc = $supply"
+    puts $out "dc temp $cold $hot [expr {$hot - $cold}]"
+    puts $out "wrdata [file join $work model_ends_$supply.txt] [join $vectors]"
+    puts $out "dc temp $room $room 1"
+    puts $out "wrdata [file join $work model_room_$supply.txt] [join $vectors]"
+}
+puts $out ".endc"
+puts $out ".end"
+close $out
+
+if {[catch {exec ngspice -b $deck </dev/null 2>@1} output]} {
+    fail "ngspice failed on the model: $output"
+}
+set log [open [file join $work model.log] w]
+puts $log $output
+close $log
+foreach line [split $output \n] {
+    if {[regexp -nocase {^\s*(error|doanalyses:)|aborted|too small} $line]} {
+        fail "ngspice on the model: $line"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+
+proc model_rows {file count} {
+    global comparisons
+    if {![file exists $file]} {
+        fail "no model data in [file tail $file]"
+    }
+    set in [open $file]
+    gets $in header
+    set rows {}
+    while {[gets $in row] >= 0} {
+        if {[string trim $row] eq ""} continue
+        if {[llength $row] != [llength $comparisons] + 1} {
+            fail "short model row '$row'"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || $value != $value} {
+                fail "unparsed model value '$value'"
+            }
+        }
+        lappend rows $row
+    }
+    close $in
+    if {[llength $rows] != $count} {
+        fail "[file tail $file] holds [llength $rows] rows, not $count"
+    }
+    return $rows
+}
+
+set worst 0.0
+foreach supply $supplies {
+    set ends [model_rows [file join $work model_ends_$supply.txt] 2]
+    set middle [model_rows [file join $work model_room_$supply.txt] 1]
+    set rows [list [lindex $ends 0] [lindex $middle 0] [lindex $ends 1]]
+    foreach row $rows temp $temps index {0 1 2} {
+        if {abs([lindex $row 0] - $temp) > 1e-6} {
+            fail "model row at [lindex $row 0] C, not $temp C"
+        }
+        foreach pair $comparisons model [lrange $row 1 end] {
+            set transistors [lindex $channel($pair,$supply) $index]
+            set difference [expr {($model - $transistors) / $gain}]
+            puts [format "compare %6.1f C  %.2f V  codes %2d %2d  channel %.6f V  model %.6f V  %+.4f C" \
+                $temp $supply {*}$pair $transistors $model $difference]
+            set worst [expr {max($worst, abs($difference))}]
+        }
+    }
+}
+
+foreach {name value} $parameters {
+    puts "$name = [format %.6g $value]"
+}
+puts "error_c = [format %.4f $worst]"

@@ -1,0 +1,171 @@
+# ==============================================================================
+# pipe.tcl   channel deck and ngspice pipe for command benches
+# ==============================================================================
+
+package require Tcl 8.6
+
+namespace eval ::gorse::pipe {
+    namespace export require deck start send sweep pins finish fail core_alive core_rows
+
+    variable root  [file dirname [file dirname [file normalize [info script]]]]
+    variable spice {}
+    variable log   {}
+    variable name  bench
+
+    # volts across the common half of R1 below which the core is dead
+    variable core_floor 5e-3
+}
+
+proc ::gorse::pipe::fail {message} {
+    variable name
+    puts stderr "$name bench: $message"
+    exit 1
+}
+
+# SPICE_USERINIT_DIR carries the kit's ngspice set-up, as for every deck.
+proc ::gorse::pipe::require {bench names} {
+    variable name $bench
+    foreach variable [concat SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SPICE_USERINIT_DIR $names] {
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            fail "$variable is not set"
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+# Only the stimulus lives here. The channel comes from the netlist that
+# signoff hands over, at untrimmed codes, and anything else is given as lines.
+
+proc ::gorse::pipe::deck {file title {lines {}}} {
+    variable root
+    set out [open $file w]
+    puts $out "* $title"
+    puts $out ".include $::env(SIGNOFF_HEADER)"
+    puts $out ".include $::env(SIGNOFF_NETLIST)"
+    puts $out ".param slope=16 offset=16"
+    puts $out ".include [file join $root benches channel.inc]"
+    puts $out ".option num_threads=1"
+    puts $out "vsupply supply 0 \{vdd\}"
+    puts $out "rsupply supply vdd 1"
+    foreach line $lines {
+        puts $out $line
+    }
+    puts $out ".end"
+    close $out
+}
+
+# ------------------------------------------------------------------------------
+# ngspice through a pipe
+# ------------------------------------------------------------------------------
+# The circuit stays loaded between commands, so every reading of one run sees
+# one mismatch draw.
+
+proc ::gorse::pipe::start {deck} {
+    variable spice
+    variable log
+    set log [open [file join $::env(SIGNOFF_DIR) ngspice.log] w]
+    set spice [open |[list ngspice -p $deck 2>@1] r+]
+    fconfigure $spice -buffering line
+    send "set wr_singlescale"
+    send "set wr_vecnames"
+}
+
+proc ::gorse::pipe::send {command} {
+    variable spice
+    variable log
+    puts $spice $command
+    puts $spice "echo @@end"
+    set lines {}
+    while {[gets $spice line] >= 0} {
+        puts $log $line
+        if {$line eq "@@end"} {
+            return $lines
+        }
+        if {[regexp -nocase {^\s*(error|doanalyses:)|aborted|too small} $line]} {
+            fail "ngspice: $line (after '$command')"
+        }
+        lappend lines $line
+    }
+    fail "ngspice ended during '$command'"
+}
+
+proc ::gorse::pipe::finish {} {
+    variable spice
+    variable log
+    puts $spice "quit"
+    catch {close $spice}
+    close $log
+}
+
+# Runs an analysis and returns one list per row: scale, then each vector.
+proc ::gorse::pipe::sweep {analysis vectors rows} {
+    set file [file join $::env(SIGNOFF_DIR) sweep.txt]
+    file delete $file
+    send $analysis
+    send "wrdata $file [join $vectors]"
+    if {![file exists $file]} {
+        fail "no data from '$analysis'"
+    }
+    set data {}
+    set in [open $file]
+    gets $in header
+    while {[gets $in line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        foreach value $line {
+            if {![string is double -strict $value] || $value != $value} {
+                fail "unparsed value '$value' from '$analysis'"
+            }
+        }
+        if {[llength $line] != [llength $vectors] + 1} {
+            fail "short row '$line' from '$analysis'"
+        }
+        lappend data $line
+    }
+    close $in
+    if {[llength $data] != $rows} {
+        fail "'$analysis' gave [llength $data] rows, not $rows"
+    }
+    return $data
+}
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+proc ::gorse::pipe::pins {supply slope offset} {
+    send "alter vsupply dc = $supply"
+    foreach {pins code} [list slope $slope offset $offset] {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            send "alter v$pins$bit dc = [expr {(($code >> $bit) & 1) * $supply}]"
+        }
+    }
+}
+
+# Checks the core at the operating point of the present pins.
+proc ::gorse::pipe::core_alive {} {
+    variable core_floor
+    send "op"
+    set printed [send "print v(xdut.db) - v(xdut.e)"]
+    set line [lsearch -inline -regexp $printed {^v\(xdut\.db\) - v\(xdut\.e\) = }]
+    if {![regexp {=\s*(\S+)$} $line -> core] || ![string is double -strict $core]} {
+        fail "unparsed operating point '$printed'"
+    }
+    if {$core < $core_floor} {
+        fail "core current missing at the operating point ($core V across half of R1)"
+    }
+}
+
+# Checks the core in every row of a sweep, from two columns of DB and E.
+proc ::gorse::pipe::core_rows {data column what} {
+    variable core_floor
+    foreach row $data {
+        set core [expr {[lindex $row $column] - [lindex $row [expr {$column + 1}]]}]
+        if {$core < $core_floor} {
+            fail "core current missing $what ([format %.4f $core] V across half of R1)"
+        }
+    }
+}
+
+package provide gorse::pipe 1.0

@@ -1,0 +1,96 @@
+// ==============================================================================
+// gorse_probe.va   behavioural model of the gorse-probe channel
+// ==============================================================================
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gorse_probe_model(VDD, VSS, VOUT, SLOPE0, SLOPE1, SLOPE2, SLOPE3, SLOPE4,
+                         OFFSET0, OFFSET1, OFFSET2, OFFSET3, OFFSET4, HEAT);
+
+    inout VDD, VSS, VOUT;
+    input SLOPE0, SLOPE1, SLOPE2, SLOPE3, SLOPE4;
+    input OFFSET0, OFFSET1, OFFSET2, OFFSET3, OFFSET4;
+    inout HEAT;
+    electrical VDD, VSS, VOUT;
+    electrical SLOPE0, SLOPE1, SLOPE2, SLOPE3, SLOPE4;
+    electrical OFFSET0, OFFSET1, OFFSET2, OFFSET3, OFFSET4;
+    electrical HEAT;
+
+    // --------------------------------------------------------------------------
+    // Parameters
+    // --------------------------------------------------------------------------
+
+    // untrimmed line at codes 16 and the reference supply
+    parameter real line_slope       = 2.0e-3   from (0:inf);     // V/K
+    parameter real line_intercept   = 0.0;                       // V
+    parameter real line_curvature   = 0.0;                       // V/K^2 about 298.15 K
+    parameter real vdd_ref          = 1.8      from (0:inf);     // V
+
+    // change of the line per volt of supply
+    parameter real supply_slope     = 0.0;                       // V/K/V
+    parameter real supply_intercept = 0.0;                       // V/V
+
+    // trim network
+    parameter real slope_step       = 4.545e-3 from [0:0.05];    // per code
+    parameter real offset_step      = 1.891e-3 from [0:0.02];    // V per code at 298.15 K
+    parameter real dac_shape        = 0.0      from [-1:1];      // m in (T/298.15)^m
+
+    // thermal network from the power device, one volt on HEAT per kelvin
+    parameter real r_th             = 10.0     from (0:inf);     // K/W
+    parameter real c_th             = 1.0e-3   from [0:inf);     // J/K
+
+    // output stage and supply
+    parameter real r_out            = 100.0    from (0:inf);     // ohm
+    parameter real idd              = 46.3e-6  from [0:inf);     // A
+    parameter real bit_width        = 5.0e-3   from (0:inf);     // V
+
+    real vdd, t_junction, slope, offset, line, reading;
+
+    // A code pin reads as a bit at half the supply. The tanh edge keeps the
+    // model continuous, so no event functions are needed.
+    analog function real bit;
+        input level, supply, width;
+        real level, supply, width;
+        bit = 0.5 * (1.0 + tanh((level - 0.5 * supply) / width));
+    endfunction
+
+    analog begin
+
+        // thermal pin: dissipation in, rise across R_TH parallel C_TH
+        I(HEAT) <+ V(HEAT) / r_th;
+        I(HEAT) <+ c_th * ddt(V(HEAT));
+
+        // junction at ambient plus the rise
+        t_junction = $temperature + V(HEAT);
+
+        // codes, LSB first
+        vdd    = V(VDD, VSS);
+        slope  =  1.0 * bit(V(SLOPE0, VSS), vdd, bit_width)
+               +  2.0 * bit(V(SLOPE1, VSS), vdd, bit_width)
+               +  4.0 * bit(V(SLOPE2, VSS), vdd, bit_width)
+               +  8.0 * bit(V(SLOPE3, VSS), vdd, bit_width)
+               + 16.0 * bit(V(SLOPE4, VSS), vdd, bit_width);
+        offset =  1.0 * bit(V(OFFSET0, VSS), vdd, bit_width)
+               +  2.0 * bit(V(OFFSET1, VSS), vdd, bit_width)
+               +  4.0 * bit(V(OFFSET2, VSS), vdd, bit_width)
+               +  8.0 * bit(V(OFFSET3, VSS), vdd, bit_width)
+               + 16.0 * bit(V(OFFSET4, VSS), vdd, bit_width);
+
+        // Untrimmed line, whose slope and intercept move with the supply. The
+        // small bow of VBE and of the mirror's output resistance is kept as a
+        // square term, because the straight line alone missed by 0.24 C.
+        line = (line_slope + supply_slope * (vdd - vdd_ref)) * t_junction
+             + line_intercept + supply_intercept * (vdd - vdd_ref)
+             + line_curvature * (t_junction - 298.15) * (t_junction - 298.15);
+
+        // the slope code scales the string, and the DAC adds below every tap
+        reading = line * (1.0 + (slope - 16.0) * slope_step)
+                + (offset - 16.0) * offset_step * pow(t_junction / 298.15, dac_shape);
+
+        // buffer output and supply current
+        I(VOUT, VSS) <+ (V(VOUT, VSS) - reading) / r_out;
+        I(VDD, VSS)  <+ idd;
+    end
+
+endmodule
