@@ -272,3 +272,22 @@ schematic at the corner named, or from the extracted core where a note says so.
    all twelve active units unconnected. In the flipped lower row the gate
    strap started on the wrong side of the gate pad. The strap now starts on
    the side that faces the bus channel in both rows.
+
+6. Model
+========
+
+6.1 Straight line missed by 0.24 C
+   The first model bench fitted the untrimmed line by least squares through
+   -40 C, 25 C and 125 C. The channel's reading bows by about 0.3 C between
+   the ends, so the model read 0.20 C to 0.24 C high at 25 C and up to
+   0.19 C low at -40 C at tt, against the 0.3 C limit. The model now carries
+   a square term about 298.15 K, fitted exactly with the line through the
+   same three temperatures, and agrees within 0.065 C to 0.070 C at the three
+   corners.
+
+6.2 Parameter outside its range
+   During the source-stepping trial (4.11) the extracted DAC shape came out
+   at 13, outside the model's declared range of -1 to 1. OpenVAF refused the
+   instance, and ngspice reported only a missing output vector. With gmin
+   stepping restored the shape reads -0.015. A parameter out of range still
+   stops the bench, because the model then gives no output.
