@@ -11,7 +11,7 @@ BENCHES := transfer untrimmed span startup startup_slow loop buffer reference id
 SIGNOFF_CORES := gorse_probe=6 probe_core=2
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png crossings lock clean
+.PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png crossings records plots plots-draw lock clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -85,6 +85,48 @@ CROSSING_CORES   ?= 6
 crossings: layout
 	set -o pipefail; signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  -j $(CROSSING_CORES) --out build/crossings 2>&1 | tee build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+# signoff sim empties its --out folder first, so each call below writes its
+# own folder under build/records. The slow_cold trim samples bring that
+# corner's nominal trim run along again, which the plots do not read.
+# The trim bench writes no trim_errors.txt yet, and until it does,
+# PLOT_OPTIONS=--allow-missing-trim-errors draws the other plots and exits 0.
+
+RECORDS      := signoff/records/records.toml
+RECORD_CORES ?= 3
+PLOT_CORNERS := tt,slow_cold,fast_hot
+PLOT_VENV    := build/venv
+PLOT_OPTIONS ?=
+
+records: layout
+	@mkdir -p build/records
+	set -o pipefail; time signoff sim $(RECORDS) supply_rejection loop trim \
+	  --corner $(PLOT_CORNERS) --samples 0 -j $(RECORD_CORES) --out build/records/corners \
+	  2>&1 | tee build/records/corners.log
+	set -o pipefail; time signoff sim $(RECORDS) startup_record --at vdd=1.62 \
+	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/startup \
+	  2>&1 | tee build/records/startup.log
+	set -o pipefail; time signoff sim $(RECORDS) untrimmed block_spread \
+	  --corner tt --samples 40 -j $(RECORD_CORES) --out build/records/mismatch_tt \
+	  2>&1 | tee build/records/mismatch_tt.log
+	set -o pipefail; time signoff sim $(RECORDS) trim \
+	  --corner slow_cold --samples 40 -j $(RECORD_CORES) --out build/records/mismatch_slow_cold \
+	  2>&1 | tee build/records/mismatch_slow_cold.log
+
+$(PLOT_VENV)/plots.stamp:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib==3.11.2
+	touch $@
+
+plots-draw: $(PLOT_VENV)/plots.stamp
+	@mkdir -p build/records
+	set -o pipefail; $(PLOT_VENV)/bin/python doc/plots/plots.py $(PLOT_OPTIONS) | tee build/records/tables.txt
+
+plots: records
+	$(MAKE) plots-draw
 
 lock:
 	signoff lock
