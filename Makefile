@@ -12,7 +12,7 @@ SIGNOFF_CORES := gorse_probe=6 probe_core=2
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png model crossings lock clean \
-        model-parameters trim-samples model-sweep model-step model-trim records area
+        records plots plots-draw model-records model-sweep model-step model-trim area
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -71,39 +71,6 @@ model:
 	openvaf model/gorse_probe.va -o build/model/gorse_probe.osdi
 
 # ------------------------------------------------------------------------------
-# Model records, outside CI
-# ------------------------------------------------------------------------------
-# The parameters come from the model bench at each corner, and the line spread
-# from the trim bench's 40 mismatch samples at slow_cold. Each record reads
-# what those runs left in build/records.
-
-RECORD_CORNERS := tt,slow_cold,fast_hot
-
-model-parameters: layout model
-	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) -j 3 --out build/records/model
-
-trim-samples: layout model
-	signoff sim $(CONFIG) trim --corner slow_cold --samples 40 -j 6 --out build/records/trim_samples
-
-model-sweep: model
-	@mkdir -p build/records
-	set -o pipefail; tclsh model/records.tcl sweep | tee build/records/model_sweep.log
-
-model-step: model
-	@mkdir -p build/records
-	set -o pipefail; tclsh model/records.tcl step | tee build/records/model_step.log
-
-model-trim: model
-	@mkdir -p build/records
-	set -o pipefail; tclsh model/records.tcl trim | tee build/records/model_trim.log
-
-records: model-parameters trim-samples
-	$(MAKE) model-sweep model-step model-trim
-
-area:
-	tclsh doc/area.tcl
-
-# ------------------------------------------------------------------------------
 # One bench at one corner, for design work
 # ------------------------------------------------------------------------------
 
@@ -127,6 +94,68 @@ CROSSING_CORES   ?= 6
 crossings: layout
 	set -o pipefail; signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  -j $(CROSSING_CORES) --out build/crossings 2>&1 | tee build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Datasheet records and curves, outside CI
+# ------------------------------------------------------------------------------
+# signoff sim empties its --out folder first, so each call below writes its
+# own folder under build/records. The slow_cold trim samples bring that
+# corner's nominal trim run along again, which the plots do not read. The
+# model records take their parameters from the model bench's run and the
+# spread of the untrimmed line from the slow_cold trim samples.
+
+RECORDS      := signoff/records/records.toml
+RECORD_CORES ?= 3
+PLOT_CORNERS := tt,slow_cold,fast_hot
+PLOT_VENV    := build/venv
+PLOT_OPTIONS ?=
+
+records: layout model
+	@mkdir -p build/records
+	set -o pipefail; time signoff sim $(RECORDS) supply_rejection loop trim \
+	  --corner $(PLOT_CORNERS) --samples 0 -j $(RECORD_CORES) --out build/records/corners \
+	  2>&1 | tee build/records/corners.log
+	set -o pipefail; time signoff sim $(RECORDS) model \
+	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/model \
+	  2>&1 | tee build/records/model.log
+	set -o pipefail; time signoff sim $(RECORDS) startup_record --at vdd=1.62 \
+	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/startup \
+	  2>&1 | tee build/records/startup.log
+	set -o pipefail; time signoff sim $(RECORDS) untrimmed block_spread \
+	  --corner tt --samples 40 -j $(RECORD_CORES) --out build/records/mismatch_tt \
+	  2>&1 | tee build/records/mismatch_tt.log
+	set -o pipefail; time signoff sim $(RECORDS) trim \
+	  --corner slow_cold --samples 40 -j $(RECORD_CORES) --out build/records/mismatch_slow_cold \
+	  2>&1 | tee build/records/mismatch_slow_cold.log
+
+model-sweep: model
+	@mkdir -p build/records
+	set -o pipefail; tclsh model/records.tcl sweep | tee build/records/model_sweep.log
+
+model-step: model
+	@mkdir -p build/records
+	set -o pipefail; tclsh model/records.tcl step | tee build/records/model_step.log
+
+model-trim: model
+	@mkdir -p build/records
+	set -o pipefail; tclsh model/records.tcl trim | tee build/records/model_trim.log
+
+model-records: model-sweep model-step model-trim
+
+$(PLOT_VENV)/plots.stamp:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib==3.11.2
+	touch $@
+
+plots-draw: $(PLOT_VENV)/plots.stamp
+	@mkdir -p build/records
+	set -o pipefail; $(PLOT_VENV)/bin/python doc/plots/plots.py $(PLOT_OPTIONS) | tee build/records/tables.txt
+
+plots: records
+	$(MAKE) model-records plots-draw
+
+area:
+	tclsh doc/area.tcl
 
 lock:
 	signoff lock

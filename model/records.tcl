@@ -9,6 +9,13 @@ source [file join $root trim trim.tcl]
 
 set osdi    [file join $root build model gorse_probe.osdi]
 set records [file join $root build records]
+
+# run folders of the model bench and of the slow_cold trim samples, which a
+# full sign-off run can stand in for
+set model_run [file join $records model]
+set trim_run  [file join $records mismatch_slow_cold]
+if {[info exists ::env(RECORD_MODEL_RUN)]} { set model_run $::env(RECORD_MODEL_RUN) }
+if {[info exists ::env(RECORD_TRIM_RUN)]}  { set trim_run  $::env(RECORD_TRIM_RUN) }
 set corners {tt 1.8 slow_cold 1.62 fast_hot 1.98}
 set kelvin  273.15
 set gain    2.0e-3
@@ -47,14 +54,14 @@ proc printed {folder pattern} {
 
 # Model parameters that the model bench printed at one corner.
 proc parameters {corner} {
-    global records
-    set folder [file join $records model spec model $corner]
+    global model_run
+    set folder [file join $model_run spec model $corner]
     set values [printed $folder *.log]
     set result {}
     foreach name {line_slope line_intercept line_curvature vdd_ref supply_slope supply_intercept
                   slope_step offset_step dac_shape} {
         if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
-            fail "no $name from the model bench at $corner in $folder (make model-parameters)"
+            fail "no $name from the model bench at $corner in $folder (make records)"
         }
         dict set result $name [dict get $values $name]
     }
@@ -218,16 +225,20 @@ proc record_sweep {} {
     set work [file join $records model_sweep]
     file mkdir $work
     set out [open [file join $records model_sweep.txt] w]
-    puts $out "corner temp_c error_c supply_v"
+    puts $out "corner temp_c error_c"
     foreach {corner vdd} $corners {
         set channel [dict create parameters [parameters $corner] slope 16 offset 16]
         set channels [trim_channels $work [list $channel] $vdd]
         set errors [dict get [sweep_channels $work $channels {1.62 1.8 1.98}] 0]
         set codes "[dict get [lindex $channels 0] slope] [dict get [lindex $channels 0] offset]"
         puts [format "%-9s  codes %-5s  peak error after trim %.3f C" $corner $codes [peak $errors]]
-        foreach point $errors {
+        foreach supply {1.62 1.8 1.98} {
+            set points [lsearch -all -inline -index 0 -real $errors $supply]
+            puts [format "%-9s  %.2f V  peak %.3f C" $corner $supply [peak $points]]
+        }
+        foreach point [lsearch -all -inline -index 0 -real $errors $vdd] {
             lassign $point supply temp error
-            puts $out "$corner [format %.1f $temp] [format %.5f $error] $supply"
+            puts $out "$corner [format %.1f $temp] [format %.5f $error]"
         }
     }
     close $out
@@ -306,10 +317,10 @@ proc gaussian {} {
 }
 
 proc record_trim {} {
-    global records kelvin channel_count model_channel_seed
-    set folder [file join $records trim_samples]
+    global records kelvin channel_count model_channel_seed trim_run
+    set folder [file join $trim_run spec trim]
     set lines {}
-    foreach file [glob -nocomplain -directory $folder -type f */*/*/*/*.log */*/*/*/*/*.log] {
+    foreach file [glob -nocomplain -directory $folder -type f slow_cold_sample_*/command.log] {
         set values [printed [file dirname $file] [file tail $file]]
         if {[dict exists $values reading_25_v] && [dict exists $values reading_105_v]} {
             set low  [dict get $values reading_25_v]
@@ -319,7 +330,7 @@ proc record_trim {} {
         }
     }
     if {[llength $lines] != 40} {
-        fail "[llength $lines] sample readings under $folder, 40 expected (make model-trim)"
+        fail "[llength $lines] sample readings under $folder, 40 expected (make records)"
     }
 
     # mean and covariance of slope and intercept, then its Cholesky factor
