@@ -4,7 +4,7 @@
 * ==============================================================================
 
 .param slope=16 offset=16
-.include benches/channel.inc
+.include benches/channel_codes.inc
 .include benches/channel_open.inc
 .option num_threads=1
 
@@ -36,26 +36,21 @@ foreach code 0 16 31
     echo "buffer: core current missing at slope code $code"
     quit 1
   end
-  let copy_error = abs(v(vout_open) - v(vout))
-  if copy_error > 20u
-    echo "buffer: probed copy sits $&copy_error V away from the top"
-    quit 1
-  end
 
-  alter @v.xopen.vbuffer_probe[acmag] = 1
-  alter @i.xopen.ibuffer_probe[acmag] = 0
+  alter @v.xdut.vbuffer_probe[acmag] = 1
+  alter @i.xdut.ibuffer_probe[acmag] = 0
   ac dec 20 10 100meg
   set first = $curplot
-  let vx = v(vout_open)
-  let ix = -i(v.xopen.vbuffer_probe)
+  let vx = v(vout)
+  let ix = -i(v.xdut.vbuffer_probe)
 
-  alter @v.xopen.vbuffer_probe[acmag] = 0
-  alter @i.xopen.ibuffer_probe[acmag] = 1
+  alter @v.xdut.vbuffer_probe[acmag] = 0
+  alter @i.xdut.ibuffer_probe[acmag] = 1
   ac dec 20 10 100meg
-  let vx = v(vout_open)
-  let ix = -i(v.xopen.vbuffer_probe)
+  let vx = v(vout)
+  let ix = -i(v.xdut.vbuffer_probe)
   wrdata tian_slope{$code}.txt {$first}.vx {$first}.ix vx ix
-  alter @i.xopen.ibuffer_probe[acmag] = 0
+  alter @i.xdut.ibuffer_probe[acmag] = 0
 end
 .endc
 .end

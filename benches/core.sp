@@ -4,11 +4,9 @@
 * ==============================================================================
 
 .param slope=16 offset=16
-.include spice/probe_bias.spice
 .include spice/probe_ota.spice
 .include spice/probe_trim.spice
-.include spice/probe_buffer.spice
-.include benches/channel.inc
+.include benches/channel_codes.inc
 .include benches/channel_open.inc
 .option num_threads=1
 
@@ -16,7 +14,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 .control
-save v(vout) v(xdut.db) v(xdut.e) v(vout_open) i(v.xopen.vsense_do) i(v.xopen.vsense_db)
+save v(xdut.db) v(xdut.e) i(v.xdut.vsense_do) i(v.xdut.vsense_db)
 op
 let core = v(xdut.db) - v(xdut.e)
 if core < 5m
@@ -27,9 +25,8 @@ end
 * ------------------------------------------------------------------------------
 * Ratio at -40 C, 25 C and 125 C
 * ------------------------------------------------------------------------------
-* Both currents come from the sense sources in the probed copy, whose output
-* must first sit on the real top's. Each sweep starts a new plot, so results
-* are carried over as variables.
+* Both currents come from the sense sources in the core's DO and DB ports.
+* Each sweep starts a new plot, so results are carried over as variables.
 
 dc temp -40 25 65
 let core = vecmin(v(xdut.db) - v(xdut.e))
@@ -37,12 +34,7 @@ if core < 5m
   echo "core: core current missing from -40 C to 25 C, $&core V"
   quit 1
 end
-let copy_error = vecmax(abs(v(vout_open) - v(vout)))
-if copy_error > 20u
-  echo "core: probed copy sits $&copy_error V away from the top from -40 C to 25 C"
-  quit 1
-end
-let ratio = i(v.xopen.vsense_do) / i(v.xopen.vsense_db)
+let ratio = i(v.xdut.vsense_do) / i(v.xdut.vsense_db)
 let points = length(ratio)
 if points <> 2
   echo "core: the sweep from -40 C to 25 C gave $&points points"
@@ -63,12 +55,7 @@ if core < 5m
   echo "core: core current missing at 125 C, $&core V"
   quit 1
 end
-let copy_error = vecmax(abs(v(vout_open) - v(vout)))
-if copy_error > 20u
-  echo "core: probed copy sits $&copy_error V away from the top at 125 C"
-  quit 1
-end
-let ratio = i(v.xopen.vsense_do) / i(v.xopen.vsense_db)
+let ratio = i(v.xdut.vsense_do) / i(v.xdut.vsense_db)
 let points = length(ratio)
 if points <> 1
   echo "core: the point at 125 C gave $&points points"
@@ -89,12 +76,7 @@ if core < 5m
   echo "core: core current missing in the supply sweep, $&core V"
   quit 1
 end
-let copy_error = vecmax(abs(v(vout_open) - v(vout)))
-if copy_error > 20u
-  echo "core: probed copy sits $&copy_error V away from the top in the supply sweep"
-  quit 1
-end
-let ratio = i(v.xopen.vsense_do) / i(v.xopen.vsense_db)
+let ratio = i(v.xdut.vsense_do) / i(v.xdut.vsense_db)
 let points = length(ratio)
 if points <> 2
   echo "core: the supply sweep gave $&points points"

@@ -4,7 +4,7 @@
 * ==============================================================================
 
 .param slope=16 offset=16
-.include benches/channel.inc
+.include benches/channel_codes.inc
 .include benches/channel_open.inc
 .option num_threads=1
 
@@ -15,17 +15,12 @@ rsupply supply vdd 1
 op
 
 * ------------------------------------------------------------------------------
-* Operating point of the real top and of the probed copy
+* Operating point
 * ------------------------------------------------------------------------------
 
 let core = v(xdut.db) - v(xdut.e)
 if core < 5m
   echo "loop: core current missing at the operating point"
-  quit 1
-end
-let copy_error = abs(v(vout_open) - v(vout))
-if copy_error > 20u
-  echo "loop: probed copy sits $&copy_error V away from the top"
   quit 1
 end
 
@@ -38,19 +33,19 @@ echo "pair_vsd_v = $&pair_vsd"
 * Tian probe at the OTA output
 * ------------------------------------------------------------------------------
 
-alter @v.xopen.vloop_probe[acmag] = 1
-alter @i.xopen.iloop_probe[acmag] = 0
+alter @v.xdut.vloop_probe[acmag] = 1
+alter @i.xdut.iloop_probe[acmag] = 0
 ac dec 20 10 100meg
 set first = $curplot
-let vx = v(xopen.ota_out)
-let ix = -i(v.xopen.vloop_probe)
-let gain_ota = vx / (v(xopen.db) - v(xopen.a))
+let vx = v(xdut.ota_out)
+let ix = -i(v.xdut.vloop_probe)
+let gain_ota = vx / (v(xdut.db) - v(xdut.a))
 
-alter @v.xopen.vloop_probe[acmag] = 0
-alter @i.xopen.iloop_probe[acmag] = 1
+alter @v.xdut.vloop_probe[acmag] = 0
+alter @i.xdut.iloop_probe[acmag] = 1
 ac dec 20 10 100meg
-let vx = v(xopen.ota_out)
-let ix = -i(v.xopen.vloop_probe)
+let vx = v(xdut.ota_out)
+let ix = -i(v.xdut.vloop_probe)
 set wr_singlescale
 set wr_vecnames
 wrdata tian_loop.txt {$first}.vx {$first}.ix vx ix
@@ -65,21 +60,21 @@ echo "ota_gain_db = $&gain_db"
 * at 1 V. The post step solves the two runs for A_cm / A_dm from the lead
 * voltages and the OTA output, since both excitations see the same loop.
 
-alter @i.xopen.iloop_probe[acmag] = 0
-alter @v.xopen.vcm_b[acmag] = 0.5
-alter @v.xopen.vcm_a[acmag] = -0.5
+alter @i.xdut.iloop_probe[acmag] = 0
+alter @v.xdut.vcm_b[acmag] = 0.5
+alter @v.xdut.vcm_a[acmag] = -0.5
 ac lin 1 10 10
 set differential = $curplot
-let lead_p = v(xopen.db_ota) - v(xopen.db)
-let lead_n = v(xopen.a_ota) - v(xopen.a)
-let response = v(xopen.ota_out)
+let lead_p = v(xdut.db_ota) - v(xdut.db)
+let lead_n = v(xdut.a_ota) - v(xdut.a)
+let response = v(xdut.ota_out)
 
-alter @v.xopen.vcm_b[acmag] = 1
-alter @v.xopen.vcm_a[acmag] = 1
+alter @v.xdut.vcm_b[acmag] = 1
+alter @v.xdut.vcm_a[acmag] = 1
 ac lin 1 10 10
-let lead_p = v(xopen.db_ota) - v(xopen.db)
-let lead_n = v(xopen.a_ota) - v(xopen.a)
-let response = v(xopen.ota_out)
+let lead_p = v(xdut.db_ota) - v(xdut.db)
+let lead_n = v(xdut.a_ota) - v(xdut.a)
+let response = v(xdut.ota_out)
 wrdata cmrr_ota.txt {$differential}.lead_p {$differential}.lead_n {$differential}.response lead_p lead_n response
 .endc
 .end

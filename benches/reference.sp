@@ -4,7 +4,7 @@
 * ==============================================================================
 
 .param slope=16 offset=16
-.include benches/channel.inc
+.include benches/channel_codes.inc
 .include benches/channel_open.inc
 .option num_threads=1
 
@@ -16,11 +16,6 @@ op
 let core = v(xdut.db) - v(xdut.e)
 if core < 5m
   echo "reference: core current missing at the operating point"
-  quit 1
-end
-let copy_error = abs(v(vout_open) - v(vout))
-if copy_error > 20u
-  echo "reference: probed copy sits $&copy_error V away from the top"
   quit 1
 end
 
@@ -36,17 +31,17 @@ echo "sink_vds_v = $&sink_vds"
 * Tian probe at the amplifier output
 * ------------------------------------------------------------------------------
 
-alter @v.xopen.vref_probe[acmag] = 1
-alter @i.xopen.iref_probe[acmag] = 0
+alter @v.xdut.vref_probe[acmag] = 1
+alter @i.xdut.iref_probe[acmag] = 0
 ac dec 20 10 100meg
 set first = $curplot
-let vx = v(xopen.pz_amp)
-let ix = -i(v.xopen.vref_probe)
-alter @v.xopen.vref_probe[acmag] = 0
-alter @i.xopen.iref_probe[acmag] = 1
+let vx = v(xdut.pz_amp)
+let ix = -i(v.xdut.vref_probe)
+alter @v.xdut.vref_probe[acmag] = 0
+alter @i.xdut.iref_probe[acmag] = 1
 ac dec 20 10 100meg
-let vx = v(xopen.pz_amp)
-let ix = -i(v.xopen.vref_probe)
+let vx = v(xdut.pz_amp)
+let ix = -i(v.xdut.vref_probe)
 set wr_singlescale
 set wr_vecnames
 wrdata tian_reference.txt {$first}.vx {$first}.ix vx ix

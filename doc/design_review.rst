@@ -192,7 +192,8 @@ names the fix as built and the run or test that covers it.
      - serious
      - The probed copy of the top has 0 V sense sources in the core's DB
        and DO ports. The transfer and core benches read the output-to-B
-       ratio there, after checking the copy's output against the real top.
+       ratio there, and ``tests/copy.test`` checks that the copy holds the
+       top's blocks, nets and wire loads.
        The layout labels e1 to e8, so benches find each Q2 unit by its
        emitter net.
      - ``transfer`` and ``core`` benches on the extracted core.

@@ -209,9 +209,19 @@ schematic at the corner named, or from the extracted core where a note says so.
    run side by side. The sign-off run of 88215d7 still took 50 minutes: the
    channel's spec group 33.6 minutes and its faults 16.3 minutes, of which
    the halved buffer Miller capacitor took 16.2 minutes over its three
-   corners. The loop, buffer, reference and transfer benches hold the real
-   top and its probed copy in one matrix, and every operating point of such
-   a deck takes several times as long as the channel alone. This is open.
+   corners. The loop, buffer, reference and transfer benches, and the core's
+   own bench, held the real top and its probed copy in one matrix. Run one
+   at a time, an operating point of such a deck took about twice as long as
+   the channel alone (11316 against 5683 equations), and every AC run and
+   every temperature point solves its own operating point. These benches now
+   simulate the probed copy alone, and ``tests/copy.test`` checks the copy
+   against the top without a simulation. Their CPU time fell by about half
+   at each corner (the buffer bench at fast_hot from 9.2 to 2.9 minutes).
+   Every phase margin agreed to its printed 0.01 degrees, every other figure
+   within 0.0001 C, 0.0001 dB, 0.01 kHz and 0.00001 in ratio, and the
+   headroom figures rose by 30 uV to 70 uV because the 1 Ohm supply resistor
+   now carries one channel's current. ``make test`` has not been rerun since,
+   so this is still open.
 
 4.7 Device probes inside the core
    The transfer bench read the mirror currents from device parameters inside
