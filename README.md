@@ -4,7 +4,9 @@ gorse-probe is a hot-spot temperature sensor IP for SKY130. It is placed beside 
 
 The voltage comes from the delta-VBE of nine pnp_05v5 W3p40L3p40 units at equal currents, one alone (Q1) and eight in parallel (Q2), each Q2 unit with its own emitter leg. A two-stage OTA forces Q1's emitter and the top of R1 to one voltage, so R1 carries a PTAT current. A cascoded mirror copies four times that current into a tapped res_high_po string. A transmission-gate tree picks one of 32 taps for slope, and a signed pfet current DAC into the foot resistor sets the offset. Each DAC unit sums a CTAT half, mirrored from a reference leg that forces VEB1 across R_Z, and a PTAT half, copied from a bank that carries one core mirror unit's current. A two-stage Miller follower drives the tap onto VOUT and its 10 pF load. The channel contains no synthesised logic.
 
-The core (probe_core) is drawn in Magic and every bench simulates it from its extracted layout. The other four blocks are schematics with estimated wire loads.
+The core (probe_core) is drawn in Magic and every bench simulates it from its extracted layout. The other four blocks are schematics with estimated wire loads. A Verilog-A model of the channel, with a thermal pin, serves the chip's own simulations, and the datasheet is `doc/datasheet.rst`.
+
+The channel has no logic. Its codes are static pins decoded by inverters and transmission gates, so there is no logic bench, no reset test in Icarus and no OpenROAD flow.
 
 ## 1. Block diagram
 
@@ -123,7 +125,7 @@ make demo        # the untrimmed channel at tt, VOUT and the reading from -40 C 
 bash .ci/run     # installs what is missing, then runs make test
 ```
 
-`make test` builds the layout, runs the Tcl unit tests (trim procedure, phase-margin and CMRR readers, gradient field), prints the pending list, then runs `signoff run` on both configurations side by side, and repeats the unit tests' count last.
+`make test` builds the layout and the model, runs the Tcl unit tests (trim procedure, phase-margin and CMRR readers, gradient field, the probed copy against the top, and the model's thermal pin and codes in ngspice), prints the pending list, then runs `signoff run` on both configurations side by side, and repeats the unit tests' count last. `make demo` prints each temperature as it solves it.
 
 | Target | What it does |
 |---|---|
@@ -131,7 +133,13 @@ bash .ci/run     # installs what is missing, then runs make test
 | `make unit` | Tcl unit tests |
 | `make layout` | GDS of the core into `build/layout/` |
 | `make layout-png` | the layout picture in `doc/` |
+| `make model` | compiles `model/gorse_probe.va` with OpenVAF into `build/model/` |
+| `make records` | the record runs behind the datasheet, outside CI (`signoff/records/records.toml`), into `build/records/` |
+| `make model-records` | the model's error after trim in 1 C steps at every corner, its thermal step, and a trim over 1000 model channels |
+| `make plots` | `make records`, `make model-records`, then the datasheet curves in `doc/plots/` |
+| `make area` | each block's device area from its schematic |
 | `make BENCH CORNER=c` | one bench at one corner, for design work (BENCH is transfer, untrimmed, span, startup, startup_slow, loop, buffer, reference, idd, trim or gradient) |
+| `make sim BENCH=model CORNER=c` | the model bench at one corner |
 | `make core CORNER=c` | the core's mirror-ratio bench |
 | `make signoff` | the full sign-off of `signoff/gorse_probe.toml` |
 | `make crossings` | each block's shortest bench at the five corner crossings, outside CI |
@@ -154,10 +162,12 @@ The gradient bench (`benches/gradient.tcl`) reads each pnp's box and emitter net
 |---|---|
 | `spice/` | one SPICE subcircuit a block, and the top |
 | `layout/` | the Magic script of the core and the script that renders its picture |
-| `benches/` | ngspice decks and includes, the Tcl trim and gradient benches, the phase-margin and CMRR readers |
+| `benches/` | ngspice decks and includes, the Tcl trim, gradient and model benches, the phase-margin and CMRR readers; `benches/records/` holds the decks of the record runs |
 | `trim/trim.tcl` | the production trim procedure |
+| `model/` | the Verilog-A model and the script of its long records |
 | `tests/` | Tcl unit tests; `tests/cases/` holds their inputs and `tests/cases/faults/` the planted faults |
 | `signoff/` | sign-off configurations, locked limits, pending list, crossings |
+| `doc/datasheet.rst` | the datasheet, with its curves in `doc/plots/` |
 | `doc/design_review.rst` | review findings and the runs that cover them |
 | `doc/plan_changes.rst` | where the design departs from the plan, and why |
 | `doc/failures.rst` | design failures met, with cause and fix |
