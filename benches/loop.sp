@@ -31,8 +31,10 @@ end
 
 let tail_vsd = v(vdd) - v(xdut.xota.t)
 let pair_vsd = min(v(xdut.xota.t) - v(xdut.xota.d1), v(xdut.xota.t) - v(xdut.xota.d2))
+let cascode_vds = v(xdut.vg) - v(xdut.xota.y)
 echo "tail_vsd_v = $&tail_vsd"
 echo "pair_vsd_v = $&pair_vsd"
+echo "cascode_vds_v = $&cascode_vds"
 
 * ------------------------------------------------------------------------------
 * Tian probe at the OTA output
@@ -44,7 +46,6 @@ ac dec 20 10 100meg
 set first = $curplot
 let vx = v(xopen.ota_out)
 let ix = -i(v.xopen.vloop_probe)
-let gain_ota = vx / (v(xopen.db) - v(xopen.a))
 
 alter @v.xopen.vloop_probe[acmag] = 0
 alter @i.xopen.iloop_probe[acmag] = 1
@@ -55,7 +56,13 @@ set wr_singlescale
 set wr_vecnames
 wrdata tian_loop.txt {$first}.vx {$first}.ix vx ix
 
-let gain_db = db({$first}.gain_ota[0])
+* The cascoded output stage puts the OTA's dominant pole below 10 Hz, so the
+* gain is read at 10 mHz.
+alter @v.xopen.vloop_probe[acmag] = 1
+alter @i.xopen.iloop_probe[acmag] = 0
+ac lin 1 10m 10m
+let gain_ota = v(xopen.ota_out) / (v(xopen.db) - v(xopen.a))
+let gain_db = db(gain_ota)
 echo "ota_gain_db = $&gain_db"
 
 * ------------------------------------------------------------------------------
@@ -65,7 +72,7 @@ echo "ota_gain_db = $&gain_db"
 * at 1 V. The post step solves the two runs for A_cm / A_dm from the lead
 * voltages and the OTA output, since both excitations see the same loop.
 
-alter @i.xopen.iloop_probe[acmag] = 0
+alter @v.xopen.vloop_probe[acmag] = 0
 alter @v.xopen.vcm_b[acmag] = 0.5
 alter @v.xopen.vcm_a[acmag] = -0.5
 ac lin 1 10 10

@@ -86,7 +86,9 @@ schematic at the corner named, or from the extracted core where a note says so.
    plan's 80 dB for a supply term under 0.2 C. It is 82.1 dB at tt and
    82.5 dB at fast_hot. No locked row uses it. The measured supply shift after
    trim is 0.23 C at every corner (sign-off run of 88215d7, extracted core),
-   which misses only the 0.1 C stretch row. This is open.
+   which misses only the 0.1 C stretch row. Closed by the cascoded output
+   stage of 1.13, after which the gain read at 10 mHz is 106.8 dB at
+   slow_cold.
 
 1.12 CMRR short at fast_hot
    Measured with equal amplitudes (R18), the OTA gave 105.9, 95.0 and
@@ -106,6 +108,95 @@ schematic at the corner named, or from the extracted core where a note says so.
       low.
    4. Output device of 29 fingers: 92.7 dB at fast_hot.
    5. Output device of 30 fingers, kept: 111.1, 95.7 and 93.9 dB.
+
+1.13 Reading moved 0.23 C with the supply
+   After trim at the corner's own supply, the reading moved by 0.23 C between
+   1.62 V and 1.98 V at tt, slow_cold and fast_hot, against the 0.1 C stretch
+   row supply_shift. The untrimmed channel was run at both supplies and at
+   -40 C, 25 C and 125 C with the extracted core, and the change of VOUT was
+   split by block from the node voltages of each stage. The table below gives
+   each block's share at tt, in degrees of reading.
+
+   .. list-table:: Reading change from 1.62 V to 1.98 V at tt, codes 16
+      :header-rows: 1
+      :widths: 18 9 9 9 55
+
+      * - Block
+        - -40 C
+        - 25 C
+        - 125 C
+        - Figure that shows it
+      * - OTA
+        - +0.241
+        - +0.191
+        - +0.182
+        - VA - VB from 71.0 to 27.2 uV at -40 C, 48.4 to 13.7 uV at 25 C
+          and 29.8 to -3.3 uV at 125 C. The core current (VDB - VE)
+          follows it, 21.092 to 21.114 mV at -40 C.
+      * - Output mirror
+        - -0.012
+        - 0.000
+        - +0.011
+        - (VTAP - VFOOT) / (VDB - VE) from 10.0034 to 10.0029 at -40 C and
+          9.99861 to 9.99889 at 125 C. The transfer bench reads an
+          output-to-B ratio of 4.0002 at both supplies at 25 C.
+      * - Core dVBE
+        - 0.000
+        - +0.001
+        - +0.001
+        - 42.254, 54.103 and 72.456 mV at both supplies.
+      * - Offset DAC
+        - +0.001
+        - 0.000
+        - 0.000
+        - Net foot voltage at code 16 moved by 1.6 uV at -40 C. The step
+          went from 1.882 to 1.887 mV at -40 C and from 1.889 to 1.893 mV
+          at 25 C.
+      * - Output buffer
+        - -0.001
+        - -0.001
+        - -0.002
+        - VOUT - TAP from 8.1 to 7.0 uV, 8.3 to 6.6 uV and 10.3 to 6.2 uV.
+      * - Reading
+        - 0.230
+        - 0.190
+        - 0.192
+        - VOUT, the sum of the rows within 0.001 C.
+
+   The OTA's share was 0.249, 0.194 and 0.179 C at slow_cold and 0.231,
+   0.185 and 0.192 C at fast_hot, and every other block stayed within
+   0.019 C at both corners. VG follows VDD over the whole 0.36 V, while node A
+   moves by 21 uV, so the common-mode rejection plays no part here. The OTA
+   was then run alone, its input servoed to hold VG at VDD less the
+   mirror's VSG, and gave the same VA - VB. With ideal current sources in
+   place of its bias devices the change split in two. The output device xo
+   saw its drain follow VG, and its output conductance (gm / gds near 170)
+   moved the input by 30 uV at -40 C. The tail's NB copy saw its drain follow
+   VDD as well, so the tail rose 4.8 % against 2.7 % for xop, which rises
+   with I_B alone, and that added about 14 uV. Attempts:
+
+   1. xo cascoded by a regular-VT nfet (W = 200, L = 1) and the tail's NB
+      copy by an lvt nfet, both on a gate line CB that a local diode holds at
+      NB. xo went from 30 to 33 fingers to balance D2 and D1 with its drain
+      near 0.2 V. The OTA alone moved by 6.4 uV at worst (slow_cold, -40 C).
+      The trim bench gives supply_shift of 0.037, 0.038 and 0.038 C at tt,
+      slow_cold and fast_hot, and error_after_trim of 0.37, 0.47 and
+      0.49 C, with codes 15 and 18 at each. The untrimmed reading at tt now
+      moves by 0.019, 0.023 and 0.034 C at -40, 25 and 125 C, and the
+      output mirror's -0.012 and +0.011 C are about half of it. The loop
+      bench gives an OTA gain of 108.3, 106.8 and 105.6 dB, read at 10 mHz
+      because the dominant pole now lies below 10 Hz, a CMRR of 112.3, 95.7
+      and 96.9 dB, and a loop margin of 67.0, 70.7 and 60.8 degrees. The
+      cascode keeps 0.19 V at slow_cold. The buffer margin is 74.8, 80.1 and
+      66.3 degrees. At tt the untrimmed error is 0.55 C, the worst of 40
+      mismatch samples 7.46 C, the reference margin 65.8 degrees with a
+      1.891 mV step, the spans -7.27 / +6.81 % and -15.12 / +14.18 C, the
+      supply current 47.2 uA (the CB line adds one I_B), and the settling
+      32.9 us and 1002.3 us. The added devices can change which mismatch
+      draw each device takes, so these samples need not be those of earlier
+      runs. At the crossings of ss, -40 C with low resistors and of ff,
+      125 C at 1.62 V, the loop margin is 66.7 and 61.1 degrees and the
+      CMRR 92.9 and 93.0 dB, and the cascode keeps 0.15 V at the first.
 
 2. Trim network and reference leg
 =================================

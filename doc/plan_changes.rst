@@ -63,12 +63,15 @@ tt (1.8 V, 25 C) unless a corner is named.
        one NB copy, with a 2 x I_B tail. The load and output stage are
        nfet_01v8_lvt. The pair is 20 separate W=30 L=5 fingers a side
        (3000 um^2) and the load 4 fingers a side, with a 9.8 pF Miller
-       capacitor.
+       capacitor. The output device and the tail's NB copy are cascoded
+       from a local gate line CB, which sits at NB.
      - A W=2 L=4 PB copy needs about 0.3 V and the tail has 0.2 V at
        slow_cold. A plain nfet load left the pair 0.18 V at fast_hot. A
        fingered pair takes one mismatch draw, and 1500 um^2 left the worst
        untrimmed sample at 11 C; the larger pair loads A and B, so the
-       crossover was lowered to keep the margin.
+       crossover was lowered to keep the margin. Without the cascodes the
+       input moved by 44 uV from 1.62 V to 1.98 V, because VG follows VDD,
+       and the reading moved by 0.23 C after trim.
    * - P6
      - Buffer with a pfet_01v8_lvt pair.
      - The buffer pair's n-well is on VDD, not on its source. The buffer

@@ -9,7 +9,11 @@
 * ------------------------------------------------------------------------------
 * The tail runs from its own wide diode rather than from PB, because a W=2 L=4
 * copy needs about 0.3 V to saturate and the tail gets only 0.2 V at slow_cold.
-xtn  TB  NB  VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=4             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 x I_B
+* xtn is cascoded so that the tail follows I_B as xop does. Without the
+* cascode its drain moved with VDD, and the tail rose 2 % more than xop from
+* 1.62 V to 1.98 V.
+xtn  TBM NB  VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=4             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 x I_B
+xtnc TB  CB  TBM VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=1             ad=1.16 as=1.16 pd=8.58  ps=8.58   $ lvt on a regular-VT gate line, leaves xtn 0.2 V
 xtd  TB  TB  VDD VDD sky130_fd_pr__pfet_01v8     w=40  l=4  nf=2       ad=5.8  as=11.6 pd=40.58 ps=81.16  $ weak inversion, low VSD_sat
 xt   T   TB  VDD VDD sky130_fd_pr__pfet_01v8     w=80  l=4  nf=4       ad=11.6 as=17.4 pd=81.16 ps=121.7  $ 2 x diode, 2 x I_B; L=4 for CMRR
 
@@ -74,11 +78,21 @@ xn2d D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=3
 * ------------------------------------------------------------------------------
 * xo sets D2 and with it the balance of the first stage. At fast_hot the pair
 * has only 0.3 V, where its output conductance changes steeply with VSD, so a
-* common-mode step turns any D2 - D1 into a differential current. Thirty
-* fingers put D2 within 1 mV of D1 there; thirty-two left it 4 mV low and the
-* CMRR at 80 dB.
-xo   OUT D2  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=322.5 l=4 nf=30     ad=46.8 as=49.9 pd=331.2 ps=353.3 $ balanced at fast_hot; pulls VG to 0.2 V
+* common-mode step turns any D2 - D1 into a differential current.
+*
+* xo is cascoded because VG follows VDD. Uncascoded, its drain moved by 0.36 V
+* over the supply range and its output conductance moved the input by 30 uV,
+* about 0.17 C of reading at -40 C. Y sits at 0.16 V to 0.25 V, which leaves
+* the cascode 0.19 V at 1.62 V and -40 C, where VG is lowest at 0.35 V.
+xo   Y   D2  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=354.75 l=4 nf=33    ad=53.0 as=53.0 pd=375.4 ps=375.4 $ 33 fingers put D2 within 1 mV of D1 at fast_hot with the drain at Y
+xoc  OUT CB  Y   VSS sky130_fd_pr__nfet_01v8     w=200 l=1  nf=10      ad=29.0 as=34.8 pd=202.9 ps=243.5 $ weak inversion, saturated with 0.1 V
 xop  OUT PB  VDD VDD sky130_fd_pr__pfet_01v8     w=16  l=4  nf=8       ad=2.32 as=2.9  pd=18.32 ps=22.9   $ 8 x I_B
+
+* cascode gate line
+* CB is kept off NB so that VG does not couple into every NB copy through the
+* cascode's gate.
+xcbp CB  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=4             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1 x I_B
+xcbn CB  CB  VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=4             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ equal to the NB diode, so CB sits at NB
 
 * Miller capacitor with a series resistor of six units, which moves the zero
 * into the left half-plane near 2.5 MHz for phase lead at the loop crossover.
@@ -105,5 +119,7 @@ cd1  D1  VSS 5f    $ estimate
 cd2  D2  VSS 5f    $ estimate
 ct   T   VSS 10f   $ estimate, common source of the wide pair
 cout OUT VSS 20f   $ estimate
+cy   Y   VSS 5f    $ estimate
+ccb  CB  VSS 5f    $ estimate
 
 .ends probe_ota
