@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= transfer
 CORNER  ?= tt
 BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd trim gradient
-SIGNOFF_CORES := gorse_probe=6 probe_core=2
+SIGNOFF_CORES := gorse_probe=7 probe_core=1
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png model crossings lock clean \

@@ -80,6 +80,96 @@ Process corners              tt at 1.8 V and 25 C, slow_cold (ss, high R and C, 
                              -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C)
 ============================ ==========================================================
 
+4. Electrical characteristics
+=============================
+
+The table gives the channel's figures at the three corners. The reading is
+VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction
+temperature. Before trim means SLOPE = OFFSET = 16. After trim means the
+codes that the trim procedure of section 6 chose from the channel's own
+readings at 25 C and 105 C at the corner's supply. Every figure comes from
+the transistors, with the core extracted from its layout and the other four
+blocks as schematics, unless the source column names the model. The run is
+named in the paragraph after the table.
+
+=========================================== ======= ============ ============ ============ ==========
+Figure                                      Trim    tt           slow_cold    fast_hot     Limit
+=========================================== ======= ============ ============ ============ ==========
+Error, -40 C to 125 C, 1.62 V to 1.98 V     after   @E_TT@       @E_SC@       @E_FH@       2.0 C
+Error, -40 C to 125 C, corner supply        before  @U_TT@                                 2.0 C
+Worst of 40 mismatch samples at 25 C        before  @MM_TT@                                10 C
+Mismatch samples within 2.5 C, 1.62 V       after                @Y_SC@                    38 of 40
+Reading change, 1.62 V to 1.98 V            after   @S_TT@       @S_SC@       @S_FH@       0.1 C
+Shift under 2 C across the pnp array        before  @G_TT@                                 0.2 C
+Settling after a 10 us ramp to 1.62 V       after   @ST_TT@      @ST_SC@      @ST_FH@      50 us
+Core loop phase margin                              @PL_TT@      @PL_SC@      @PL_FH@      50 deg
+Buffer phase margin into 10 pF                      @PB_TT@      @PB_SC@      @PB_FH@      50 deg
+Reference-leg phase margin                          @PR_TT@      @PR_SC@      @PR_FH@      50 deg
+Supply current, 1.8 V, 25 C, OFFSET = 31            @I_TT@                                 100 uA
+Slope span down / up                                @SP_TT@      @SP_SC@      @SP_FH@      6 %
+Offset span down / up                               @OS_TT@      @OS_SC@      @OS_FH@      12 C
+Model against transistors (model)                   @M_TT@       @M_SC@       @M_FH@       0.3 C
+=========================================== ======= ============ ============ ============ ==========
+
+@RUN_NOTE@
+
+5. Error budget
+===============
+
+5.1 Before trim
+---------------
+
+Before trim the error is dominated by mismatch. The OTA's input offset is
+referred to the reading at 5.6 C/mV, because the loop holds DB at A plus the
+offset and the output follows R1's current, and the buffer's offset at
+0.5 C/mV, the inverse of the 2 mV/K gain. The plan's one-sigma budget is set
+beside the spread measured over 40 mismatch samples at tt and 25 C (record
+run ``block_spread`` of ``make records``, seeds 1 to 40, the same draws as
+the untrimmed bench), in which each block's offset was read from its own
+nodes and the remainder is the reading error less the two offsets.
+
+=========================================== ============ =========================
+Source                                      Plan, sigma  Measured, sigma
+=========================================== ============ =========================
+OTA input offset                            2.2 C        @B_OTA@
+Output buffer offset                        0.5 C        @B_BUF@
+pnp, mirrors, resistors and DAC             1.3 C        @B_REST@
+Total                                       2.6 C        @B_TOTAL@
+Systematic, nominal channel                 0.6 C        @B_SYS@
+Worst of 40 samples                         7.1 C        @B_WORST@
+=========================================== ============ =========================
+
+The plan's pnp, mirror, resistor and DAC terms (0.9, 0.7, 0.45, 0.4 and
+0.3 C) are shown as their root sum. The OTA's offset is the largest term.
+Its pair is 3000 um^2 a side, and the measured sigma is @B_OTA_MV@ against
+the plan's 0.40 mV.
+
+5.2 After trim
+--------------
+
+The trim removes each channel's own offset and gain, so what is left after
+trim is the code resolution, the bow of the reading over temperature, the
+offset step's spread over corners, the supply and the layout. The plan's
+budget at the 2-sigma mismatch sample is set beside the figures measured
+with the transistors.
+
+=========================================== ============ ==========================================
+Term                                        Plan         Measured
+=========================================== ============ ==========================================
+Code steps after the joint search           0.6 C        half an offset step is 0.47 C, and the
+                                                         trim bench predicts @T_PRED@ at the codes it
+                                                         chose
+Bow, base current, mirror and DAC shape     0.4 C        bow of the untrimmed line about 0.3 C
+                                                         (model square term, section 7)
+Offset step spread over corners             0.15 C       step 1.889 mV to 1.895 mV over the
+                                                         corners, 0.3 %, under 0.02 C
+Supply, 1.62 V to 1.98 V                    0.2 C        @S_RANGE@ (reading change after trim)
+Gradient of a nearby power stage            0.05 C       @G_TT@ for 2 C across the array
+Extraction                                  0.1 C        the core is extracted in every figure
+Worst at the 2-sigma sample                 1.6 C        @Y_WORST@ worst of 40 samples at
+                                                         slow_cold, 1.62 V, -40 C and 125 C
+=========================================== ============ ==========================================
+
 6. Trim procedure
 =================
 
@@ -197,6 +287,53 @@ These come from the same run (commit 6b08aa4, core extracted). A straight
 line without the square term missed by 0.24 C at tt, most of it at 25 C
 (see the design failure notes).
 
+7.5 Records from the model
+--------------------------
+
+Three records too long for CI use the model (``make model-records``), with
+the parameters of the model bench's record run at each corner. Their
+results are these.
+
+* Error after trim from -40 C to 125 C in 1 C steps (``make model-sweep``).
+  The model is trimmed by the procedure of section 6 from its own readings at
+  25 C and 105 C at the corner's supply and then swept at 1.62 V, 1.8 V and
+  1.98 V. @MODEL_SWEEP@
+* Thermal step (``make model-step``) with R_TH = 25 K/W and C_TH = 0.2 mJ/K.
+  @MODEL_STEP@
+* Trim over 1000 model channels (``make model-trim``). Each channel takes
+  the slow_cold parameters with its untrimmed line moved by a draw from the
+  spread of the lines of the 40 mismatch samples of the trim bench at
+  slow_cold (readings at 25 C and 105 C, 1.62 V), with the seed named
+  ``model_channel_seed`` in ``model/records.tcl``. Each is trimmed by the
+  procedure of section 6 and swept from -40 C to 125 C at 1.62 V.
+  @MODEL_TRIM@
+
+The error after trim at every corner, from the transistors at 15 C steps
+and the model in 1 C steps, is plotted below.
+
+.. image:: plots/error_after_trim.png
+   :width: 600px
+
+8. Supply rejection
+===================
+
+VG must follow VDD, so a supply step reaches the OTA's input through the
+Miller capacitor and its output stage. The table gives the reading's change
+per volt of supply ripple, from an AC run of VDD to VOUT with the channel at
+its operating point (record bench ``supply_rejection`` of ``make records``,
+core extracted, codes 16).
+
+============ ============== ============== ==============
+Frequency    tt             slow_cold      fast_hot
+============ ============== ============== ==============
+@PSRR_ROWS@
+============ ============== ============== ==============
+
+@PSRR_NOTE@
+
+.. image:: plots/supply_rejection.png
+   :width: 600px
+
 9. Area
 =======
 
@@ -241,3 +378,32 @@ picture is rendered from the built GDS by ``make layout-png``.
 The core's own sign-off (``signoff/probe_core.toml``) found no DRC error and
 an LVS match (313 devices, 8 pins), with 1797 fF of wiring capacitance, in
 the sign-off run of 88215d7.
+
+11. Curves
+==========
+
+The start-up on a 10 us ramp to 1.62 V (OFFSET = 24) and the core loop's
+gain and phase at the three corners come from the record runs of
+``make records``, with the core extracted.
+
+.. image:: plots/startup.png
+   :width: 600px
+
+.. image:: plots/loop_gain.png
+   :width: 600px
+
+The mismatch spread before and after trim, and the spread by block, come
+from the 40-sample record runs at tt (untrimmed, block_spread) and at
+slow_cold (trim).
+
+.. image:: plots/mismatch.png
+   :width: 600px
+
+.. image:: plots/error_budget.png
+   :width: 600px
+
+12. Open items
+==============
+
+@OPEN_ITEMS@
+
