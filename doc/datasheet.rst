@@ -375,6 +375,12 @@ picture is rendered from the built GDS by ``make layout-png``.
 .. image:: probe_core_layout.png
    :width: 600px
 
+The emitter legs sit in the core and the string in the trim block, so the
+trim block must be placed beside the core, away from the power stage's
+gradient. A temperature difference between the two blocks shifts the
+reading by about 0.075 C per kelvin (a hand estimate from the review of the
+plan changes). The two blocks were not simulated at different temperatures.
+
 The core's own sign-off (``signoff/probe_core.toml``) found no DRC error and
 an LVS match (313 devices, 8 pins), with 1797 fF of wiring capacitance, in
 the sign-off run of 88215d7.

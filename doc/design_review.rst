@@ -139,11 +139,12 @@ part stands on the pending list in ``signoff/pending``.
      - The OTA's gain and CMRR set the supply term, and the plan gave
        neither.
      - serious
-     - In the channel the OTA gain is 82.1 dB at tt and 82.5 dB at
-       fast_hot but 79.4 dB at slow_cold, short of the 80 dB target. The
-       CMRR, measured with equal amplitudes since R18, is 93.9 dB or more at
-       every locked corner. The gain shortfall is open (see
-       ``doc/failures.rst``).
+     - The OTA's output device and its tail copy are cascoded (design
+       failure note 1.13), because without the cascodes VG's swing with VDD
+       moved the input by 44 uV and the reading by 0.23 C after trim. The
+       loop bench now reads the gain at 10 mHz, below the lowered dominant
+       pole: 108.3, 106.8 and 105.6 dB at tt, slow_cold and fast_hot, with a
+       CMRR of 112.3, 95.7 and 96.9 dB (bench runs of commit 5f44c6f).
      - ``loop`` bench's ``ota_gain_db`` and ``ota_cmrr_db``, and
        ``supply_shift``.
    * - R17
@@ -252,8 +253,9 @@ names the fix as built and the run or test that covers it.
      - The resistors take about 0.31 mm^2 against 0.03 mm^2 for the rest.
      - minor
      - No change. The drawn core is 113,520 um^2, most of it the emitter
-       legs. The datasheet will give the area of each block.
-     - pending: ``datasheet``.
+       legs. The datasheet gives each block's device area from its
+       schematic (``make area``) beside the core's drawn area.
+     - Datasheet, section 9.
 
 3. Cases from the second review
 ===============================
@@ -286,10 +288,15 @@ Both held for the plan.
      - A model compared only at the corner's own temperature, supply and
        codes 16 passes with a reversed OFFSET sign or no supply term.
      - serious
-     - Not built yet. The model bench will compare at -40 C, 25 C and
-       125 C, at 1.62 V and 1.98 V, with codes on both sides of 16 that were
-       not used to extract parameters, and report the largest difference.
-     - pending: ``model_bench``.
+     - Built. ``benches/model.tcl`` extracts the parameters at codes 16,
+       SLOPE = 20 and OFFSET = 20, then compares model and transistors at
+       -40 C, 25 C and 125 C, at 1.62 V and 1.98 V, at the pairs (10, 26)
+       and (23, 5), whose OFFSET3 equals OFFSET4. It reads 0.067, 0.065 and
+       0.070 C at tt, slow_cold and fast_hot (run of commit 6b08aa4). On
+       patched copies at tt, the model's offset sign reversed read 20.8 C
+       and the DAC's bits 3 and 4 exchanged 7.65 C.
+     - ``model_agreement`` and the faults ``model_offset_reversed`` and
+       ``dac_bits_exchanged_model``.
 
 4. Review of the plan changes
 =============================
@@ -396,9 +403,9 @@ mismatch by hand.
        A temperature difference between the two blocks shifts the reading
        by about 0.075 C per kelvin (hand estimate).
      - minor
-     - No change in the circuit. The datasheet will state it for the
+     - No change in the circuit. The datasheet states it with the
        placement of the trim block beside the core.
-     - pending: ``datasheet``.
+     - Datasheet, section 10.
 
 The reviewer found the rest of P9 sound: the step with ideal copies stays
 within -0.41 % and +0.51 % over nine device and resistor combinations from
