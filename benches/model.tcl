@@ -6,15 +6,12 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches pipe.tcl]
+source [file join $root model channels.tcl]
 namespace import ::gorse::pipe::*
 
 ::gorse::pipe::require model SIGNOFF_VDD
 set work       $::env(SIGNOFF_DIR)
 set corner_vdd $::env(SIGNOFF_VDD)
-set osdi       [file join $root build model gorse_probe.osdi]
-if {![file exists $osdi]} {
-    fail "no compiled model at $osdi (make model)"
-}
 
 set kelvin   273.15
 set t_ref    298.15
@@ -149,65 +146,32 @@ set parameters [list \
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
-# Each comparison pair gets its own model instance, with code pins that follow
-# the supply through unity-gain sources.
+# Each comparison pair is one model channel at the extracted parameters.
 
-set deck [file join $work model.sp]
-set out [open $deck w]
-puts $out "* gorse-probe model at the extracted parameters"
-puts $out ".option num_threads=1"
-puts $out "vdd vdd 0 $vdd_ref"
-set card ".model channel gorse_probe_model"
-foreach {name value} $parameters {
-    append card " $name=[format %.9g $value]"
-}
-puts $out $card
-set index 0
+set channels {}
 foreach pair $comparisons {
-    set nodes {}
-    foreach pins {slope offset} code $pair {
-        for {set bit 0} {$bit < 5} {incr bit} {
-            set node ${pins}${bit}_$index
-            puts $out "e$node $node 0 vdd 0 [expr {($code >> $bit) & 1}]"
-            lappend nodes $node
-        }
-    }
-    puts $out "iheat_$index 0 heat_$index 0"
-    puts $out "nchannel_$index vdd 0 vout_$index [join $nodes] heat_$index channel"
-    puts $out "cload_$index vout_$index 0 10p"
-    incr index
+    lassign $pair slope offset
+    lappend channels [dict create parameters $parameters slope $slope offset $offset]
 }
-puts $out ".control"
-puts $out "pre_osdi $osdi"
-puts $out "set wr_singlescale"
-puts $out "set wr_vecnames"
+set vectors {}
+for {set index 0} {$index < [llength $comparisons]} {incr index} {
+    lappend vectors v(vout_$index)
+}
+set control {}
 lassign $temps cold room hot
 foreach supply $supplies {
-    set vectors {}
-    for {set index 0} {$index < [llength $comparisons]} {incr index} {
-        lappend vectors v(vout_$index)
-    }
-    puts $out "alter vdd dc = $supply"
-    puts $out "dc temp $cold $hot [expr {$hot - $cold}]"
-    puts $out "wrdata [file join $work model_ends_$supply.txt] [join $vectors]"
-    puts $out "dc temp $room $room 1"
-    puts $out "wrdata [file join $work model_room_$supply.txt] [join $vectors]"
+    lappend control "alter vdd dc = $supply" \
+        "dc temp $cold $hot [expr {$hot - $cold}]" \
+        "wrdata [file join $work model_ends_$supply.txt] [join $vectors]" \
+        "dc temp $room $room 1" \
+        "wrdata [file join $work model_room_$supply.txt] [join $vectors]"
 }
-puts $out ".endc"
-puts $out ".end"
-close $out
-
-if {[catch {exec ngspice -b $deck </dev/null 2>@1} output]} {
-    fail "ngspice failed on the model: $output"
+if {[catch {::gorse::channels::run [file join $work model.sp] $channels $control} output]} {
+    fail $output
 }
 set log [open [file join $work model.log] w]
 puts $log $output
 close $log
-foreach line [split $output \n] {
-    if {[regexp -nocase {^\s*(error|doanalyses:)|aborted|too small} $line]} {
-        fail "ngspice on the model: $line"
-    }
-}
 
 # ------------------------------------------------------------------------------
 # Agreement
@@ -215,27 +179,8 @@ foreach line [split $output \n] {
 
 proc model_rows {file count} {
     global comparisons
-    if {![file exists $file]} {
-        fail "no model data in [file tail $file]"
-    }
-    set in [open $file]
-    gets $in header
-    set rows {}
-    while {[gets $in row] >= 0} {
-        if {[string trim $row] eq ""} continue
-        if {[llength $row] != [llength $comparisons] + 1} {
-            fail "short model row '$row'"
-        }
-        foreach value $row {
-            if {![string is double -strict $value] || $value != $value} {
-                fail "unparsed model value '$value'"
-            }
-        }
-        lappend rows $row
-    }
-    close $in
-    if {[llength $rows] != $count} {
-        fail "[file tail $file] holds [llength $rows] rows, not $count"
+    if {[catch {::gorse::wrdata::table $file [expr {[llength $comparisons] + 1}] $count} rows]} {
+        fail $rows
     }
     return $rows
 }

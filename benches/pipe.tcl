@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval ::gorse::pipe {
     namespace export require deck start send sweep pins finish fail core_alive core_rows
 
@@ -108,24 +110,8 @@ proc ::gorse::pipe::sweep {analysis vectors rows} {
     if {![file exists $file]} {
         fail "no data from '$analysis'"
     }
-    set data {}
-    set in [open $file]
-    gets $in header
-    while {[gets $in line] >= 0} {
-        if {[string trim $line] eq ""} continue
-        foreach value $line {
-            if {![string is double -strict $value] || $value != $value} {
-                fail "unparsed value '$value' from '$analysis'"
-            }
-        }
-        if {[llength $line] != [llength $vectors] + 1} {
-            fail "short row '$line' from '$analysis'"
-        }
-        lappend data $line
-    }
-    close $in
-    if {[llength $data] != $rows} {
-        fail "'$analysis' gave [llength $data] rows, not $rows"
+    if {[catch {::gorse::wrdata::table $file [expr {[llength $vectors] + 1}] $rows} data]} {
+        fail "'$analysis': $data"
     }
     return $data
 }

@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval ::gorse::wrdata {
-    namespace export rows
+    namespace export rows table
 }
 
 # Rows of a file with one header line. Every row must hold the given number of
@@ -44,4 +44,32 @@ proc ::gorse::wrdata::rows {file columns least} {
         error "$file: [llength $rows] rows, at least $least needed"
     }
     return $rows
+}
+
+# Rows of a wrdata table with one header line: exactly `rows` rows of
+# `columns` finite numbers. A fault is raised as a plain error.
+proc ::gorse::wrdata::table {file columns rows} {
+    if {![file exists $file]} {
+        error "no data in [file tail $file]"
+    }
+    set in [open $file]
+    gets $in header
+    set data {}
+    while {[gets $in line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != $columns} {
+            error "[file tail $file]: row of [llength $line] values, not $columns"
+        }
+        foreach value $line {
+            if {![string is double -strict $value] || $value != $value} {
+                error "[file tail $file]: unparsed value '$value'"
+            }
+        }
+        lappend data $line
+    }
+    close $in
+    if {[llength $data] != $rows} {
+        error "[file tail $file]: [llength $data] rows, not $rows"
+    }
+    return $data
 }

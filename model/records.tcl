@@ -6,8 +6,8 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim trim.tcl]
+source [file join $root model channels.tcl]
 
-set osdi    [file join $root build model gorse_probe.osdi]
 set records [file join $root build records]
 
 # run folders of the model bench and of the slow_cold trim samples, which a
@@ -71,87 +71,16 @@ proc parameters {corner} {
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
-# A channel is a dict with its parameters and codes. Each gets its own model
-# card and code pins that follow the supply through unity-gain sources.
 
 proc model_deck {file channels control} {
-    global osdi
-    if {![file exists $osdi]} {
-        fail "no compiled model at $osdi (make model)"
-    }
-    set out [open $file w]
-    puts $out "* gorse-probe model channels"
-    puts $out ".option num_threads=1"
-    puts $out "vdd vdd 0 1.8"
-    set index 0
-    foreach channel $channels {
-        set card ".model channel_$index gorse_probe_model"
-        dict for {name value} [dict get $channel parameters] {
-            append card " $name=[format %.9g $value]"
-        }
-        puts $out $card
-        set nodes {}
-        foreach pins {slope offset} {
-            set code [dict get $channel $pins]
-            for {set bit 0} {$bit < 5} {incr bit} {
-                set node ${pins}${bit}_$index
-                puts $out "e$node $node 0 vdd 0 [expr {($code >> $bit) & 1}]"
-                lappend nodes $node
-            }
-        }
-        set heat heat_$index
-        if {[dict exists $channel heat]} {
-            puts $out "iheat_$index 0 $heat [dict get $channel heat]"
-        } else {
-            puts $out "iheat_$index 0 $heat 0"
-        }
-        puts $out "nchannel_$index vdd 0 vout_$index [join $nodes] $heat channel_$index"
-        puts $out "cload_$index vout_$index 0 10p"
-        incr index
-    }
-    puts $out ".control"
-    puts $out "pre_osdi $osdi"
-    puts $out "set wr_singlescale"
-    puts $out "set wr_vecnames"
-    foreach line $control {
-        puts $out $line
-    }
-    puts $out ".endc"
-    puts $out ".end"
-    close $out
-    if {[catch {exec ngspice -b $file </dev/null 2>@1} output]} {
-        fail "ngspice failed on [file tail $file]: $output"
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|doanalyses:)|aborted|too small} $line]} {
-            fail "ngspice on [file tail $file]: $line"
-        }
+    if {[catch {::gorse::channels::run $file $channels $control} message]} {
+        fail $message
     }
 }
 
-# Rows of a wrdata table: scale, then one column a vector.
 proc table {file columns rows} {
-    if {![file exists $file]} {
-        fail "no data in $file"
-    }
-    set in [open $file]
-    gets $in header
-    set data {}
-    while {[gets $in line] >= 0} {
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != $columns} {
-            fail "[file tail $file]: row of [llength $line] values, not $columns"
-        }
-        foreach value $line {
-            if {![string is double -strict $value] || $value != $value} {
-                fail "[file tail $file]: unparsed value '$value'"
-            }
-        }
-        lappend data $line
-    }
-    close $in
-    if {[llength $data] != $rows} {
-        fail "[file tail $file]: [llength $data] rows, not $rows"
+    if {[catch {::gorse::wrdata::table $file $columns $rows} data]} {
+        fail $data
     }
     return $data
 }
