@@ -414,3 +414,56 @@ within -0.41 % and +0.51 % over nine device and resistor combinations from
 sink's feed cancels the copy's error at code 16, and the copy adds 0.74 pF
 to VG while the DAC gates leave it.
 
+
+6. Review of the cascoded OTA output stage
+==========================================
+
+Plan change P5 was extended by cascodes on the OTA's output device and on
+the tail's NB copy, from a local gate line CB (design failure note 1.13). A
+reviewer who read only the specification, the plan and the changed P5 ran
+the loop and start-up benches at the locked corners and at the crossings
+ss_cold_lowres and ff_hot_low_supply, and short decks of its own for the
+operating points, the CB line at power-up and the OTA alone. It found no
+serious fault. It did not run the trim, mismatch, buffer or idd benches.
+
+.. list-table:: Findings on the cascoded OTA
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - W1
+     - The change stated VG at 0.35 V at its lowest, leaving the output
+       cascode 0.19 V. At ss, -40 C, 1.62 V with low resistors VG is
+       0.330 V and the cascode has 0.154 V (0.12 V above its saturation
+       voltage, gain 107 dB).
+     - minor
+     - The schematic's comment states the crossing's figures. The OTA
+       alone keeps more than 80 dB down to about 0.16 V at its output.
+     - ``loop`` bench's ``cascode_vds_v`` (``make crossings``).
+   * - W2
+     - The tail's NB copy had only 21 mV above its saturation voltage at
+       ff, 125 C, 1.62 V and 23 mV at fast_hot, with gm / gds near 13, and
+       no bench printed it.
+     - minor
+     - The tail cascode is W = 16 instead of 4, which lowers its VGS. The
+       loop bench prints ``tail_copy_margin_v``: 0.085 V at fast_hot,
+       0.083 V at ff_hot_low_supply and 0.100 V at ss_cold_lowres. Margin
+       60.4, 60.7 and 66.6 degrees, CMRR 99.6, 108.3 and 92.7 dB (bench runs
+       of the commit after this review).
+     - ``loop`` bench at every corner.
+   * - W3
+     - The CB line's diode takes one I_B, so the OTA draws about 12.3 uA
+       against the plan's 12 uA budget.
+     - minor
+     - Stated in P5. The channel's supply current stays far inside the
+       100 uA limit.
+     - ``idd`` bench.
+
+The reviewer found the rest sound: the pole at the cascode's source lies
+near 100 MHz, far above the loop's 220 kHz crossover, the core start-up is
+off in operation (24 fA at tt), CB follows NB within 25 mV on the 10 us
+supply ramp, and the new devices add under 1 uV of input offset by hand.

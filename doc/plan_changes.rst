@@ -64,7 +64,8 @@ tt (1.8 V, 25 C) unless a corner is named.
        nfet_01v8_lvt. The pair is 20 separate W=30 L=5 fingers a side
        (3000 um^2) and the load 4 fingers a side, with a 9.8 pF Miller
        capacitor. The output device and the tail's NB copy are cascoded
-       from a local gate line CB, which sits at NB.
+       from a local gate line CB, which sits at NB and takes one I_B, so
+       the OTA draws about 12.3 uA against the plan's 12 uA.
      - A W=2 L=4 PB copy needs about 0.3 V and the tail has 0.2 V at
        slow_cold. A plain nfet load left the pair 0.18 V at fast_hot. A
        fingered pair takes one mismatch draw, and 1500 um^2 left the worst

@@ -13,7 +13,7 @@
 * cascode its drain moved with VDD, and the tail rose 2 % more than xop from
 * 1.62 V to 1.98 V.
 xtn  TBM NB  VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=4             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 x I_B
-xtnc TB  CB  TBM VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=1             ad=1.16 as=1.16 pd=8.58  ps=8.58   $ lvt on a regular-VT gate line, leaves xtn 0.2 V
+xtnc TB  CB  TBM VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=1             ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide lvt on a regular-VT gate line, keeps xtn saturated at fast_hot
 xtd  TB  TB  VDD VDD sky130_fd_pr__pfet_01v8     w=40  l=4  nf=2       ad=5.8  as=11.6 pd=40.58 ps=81.16  $ weak inversion, low VSD_sat
 xt   T   TB  VDD VDD sky130_fd_pr__pfet_01v8     w=80  l=4  nf=4       ad=11.6 as=17.4 pd=81.16 ps=121.7  $ 2 x diode, 2 x I_B; L=4 for CMRR
 
@@ -82,8 +82,9 @@ xn2d D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=3
 *
 * xo is cascoded because VG follows VDD. Uncascoded, its drain moved by 0.36 V
 * over the supply range and its output conductance moved the input by 30 uV,
-* about 0.17 C of reading at -40 C. Y sits at 0.16 V to 0.25 V, which leaves
-* the cascode 0.19 V at 1.62 V and -40 C, where VG is lowest at 0.35 V.
+* about 0.17 C of reading at -40 C. Y sits at 0.16 V to 0.25 V. VG is lowest
+* at ss, -40 C, 1.62 V with low resistors (0.33 V), which leaves the cascode
+* 0.15 V, still 0.12 V above its saturation voltage.
 xo   Y   D2  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=354.75 l=4 nf=33    ad=53.0 as=53.0 pd=375.4 ps=375.4 $ 33 fingers put D2 within 1 mV of D1 at fast_hot with the drain at Y
 xoc  OUT CB  Y   VSS sky130_fd_pr__nfet_01v8     w=200 l=1  nf=10      ad=29.0 as=34.8 pd=202.9 ps=243.5 $ weak inversion, saturated with 0.1 V
 xop  OUT PB  VDD VDD sky130_fd_pr__pfet_01v8     w=16  l=4  nf=8       ad=2.32 as=2.9  pd=18.32 ps=22.9   $ 8 x I_B
