@@ -1,6 +1,6 @@
-=====================================
+=======================================
 gorse-probe hot-spot temperature sensor
-=====================================
+=======================================
 
 1. Description
 ==============
@@ -101,7 +101,7 @@ Worst of 40 mismatch samples at 25 C        before  @MM_TT@                     
 Mismatch samples within 2.5 C, 1.62 V       after                @Y_SC@                    38 of 40
 Reading change, 1.62 V to 1.98 V            after   @S_TT@       @S_SC@       @S_FH@       0.1 C
 Shift under 2 C across the pnp array        before  @G_TT@                                 0.2 C
-Settling after a 10 us ramp to 1.62 V       after   @ST_TT@      @ST_SC@      @ST_FH@      50 us
+Settling, 10 us ramp to 1.62 V, OFFSET 24           @ST_TT@      @ST_SC@      @ST_FH@      50 us
 Core loop phase margin                              @PL_TT@      @PL_SC@      @PL_FH@      50 deg
 Buffer phase margin into 10 pF                      @PB_TT@      @PB_SC@      @PB_FH@      50 deg
 Reference-leg phase margin                          @PR_TT@      @PR_SC@      @PR_FH@      50 deg
@@ -159,10 +159,12 @@ Term                                        Plan         Measured
 Code steps after the joint search           0.6 C        half an offset step is 0.47 C, and the
                                                          trim bench predicts @T_PRED@ at the codes it
                                                          chose
-Bow, base current, mirror and DAC shape     0.4 C        bow of the untrimmed line about 0.3 C
-                                                         (model square term, section 7)
-Offset step spread over corners             0.15 C       step 1.889 mV to 1.895 mV over the
-                                                         corners, 0.3 %, under 0.02 C
+Bow, base current, mirror and DAC shape     0.4 C        bow of the untrimmed line about
+                                                         0.34 C between the ends (the model's
+                                                         square term, section 7)
+Offset step spread over corners             0.15 C       step 1.889 mV to 1.892 mV at the
+                                                         corners and crossings, 0.2 %, under
+                                                         0.02 C on a 5 C correction
 Supply, 1.62 V to 1.98 V                    0.2 C        @S_RANGE@ (reading change after trim)
 Gradient of a nearby power stage            0.05 C       @G_TT@ for 2 C across the array
 Extraction                                  0.1 C        the core is extracted in every figure
@@ -246,25 +248,22 @@ The model bench (``benches/model.tcl``) extracts the parameters at each
 corner from the channel with the core extracted. It reads the untrimmed line
 at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step from SLOPE = 20
 and the offset step and its shape from OFFSET = 20 at 25 C and 125 C, at
-1.62 V. The table gives the parameters of the run of commit 6b08aa4
-(``make model-parameters``).
+1.62 V. The table gives the parameters of @PARAM_RUN@.
 
-==================== ============= ============= ============= ===========
-Parameter            tt            slow_cold     fast_hot      Unit
-==================== ============= ============= ============= ===========
-a (line_slope)       2.00451       2.00181       2.00773       mV/K
-b (line_intercept)   -2.330        -1.485        -3.268        mV
-c (line_curvature)   0.0991        0.0978        0.1029        uV/K^2
-a_V (supply_slope)   -2.022        -2.057        -1.695        uV/K/V
-b_V (supply_intercept) 1.658       1.681         1.533         mV/V
-k (slope_step)       0.45416       0.45414       0.45418       %
-d (offset_step)      1.8893        1.8895        1.8892        mV
-m (dac_shape)        -0.0147       -0.0150       -0.0138
-==================== ============= ============= ============= ===========
+====================== ============ ============ ============ ===========
+Parameter              tt           slow_cold    fast_hot     Unit
+====================== ============ ============ ============ ===========
+a (line_slope)         @PA_TT@      @PA_SC@      @PA_FH@      mV/K
+b (line_intercept)     @PB_TT@      @PB_SC@      @PB_FH@      mV
+c (line_curvature)     @PC_TT@      @PC_SC@      @PC_FH@      uV/K^2
+a_V (supply_slope)     @PAV_TT@     @PAV_SC@     @PAV_FH@     uV/K/V
+b_V (supply_intercept) @PBV_TT@     @PBV_SC@     @PBV_FH@     mV/V
+k (slope_step)         @PK_TT@      @PK_SC@      @PK_FH@      %
+d (offset_step)        @PD_TT@      @PD_SC@      @PD_FH@      mV
+m (dac_shape)          @PM_TT@      @PM_SC@      @PM_FH@
+====================== ============ ============ ============ ===========
 
-V_ref is 1.8 V. The supply terms move the reading by about 0.38 mV
-(0.19 C) between 1.62 V and 1.98 V at 25 C, 0.21 C at -40 C and 0.15 C at
-125 C.
+V_ref is 1.8 V. @SUPPLY_TERMS@
 
 7.4 Agreement with the transistors
 ----------------------------------
@@ -277,15 +276,14 @@ which the extraction codes never have, so a DAC whose upper two bits are
 exchanged cannot hide in the extracted step. The largest difference is the
 figure ``model.error_c``, at most 0.3 C at each corner.
 
-==================== ============= ============= =============
-Figure               tt            slow_cold     fast_hot
-==================== ============= ============= =============
-model.error_c        0.067 C       0.065 C       0.070 C
-==================== ============= ============= =============
+==================== ============ ============ ============
+Figure               tt           slow_cold    fast_hot
+==================== ============ ============ ============
+model.error_c        @M_TT@      @M_SC@      @M_FH@
+==================== ============ ============ ============
 
-These come from the same run (commit 6b08aa4, core extracted). A straight
-line without the square term missed by 0.24 C at tt, most of it at 25 C
-(see the design failure notes).
+@AGREE_NOTE@ A straight line without the square term missed by 0.24 C at
+tt during development, most of it at 25 C (see the design failure notes).
 
 7.5 Records from the model
 --------------------------

@@ -2,9 +2,9 @@
 .. plan_changes.rst   changes to the channel plan made in design
 .. ============================================================================
 
-==============================
+===============================
 gorse-probe changes to the plan
-==============================
+===============================
 
 1. Changes
 ==========

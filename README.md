@@ -148,11 +148,13 @@ bash .ci/run     # installs what is missing, then runs make test
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Two configurations are signed off. `signoff/gorse_probe.toml` (kind models) holds every row of the specification and simulates the core from its extracted layout. `signoff/probe_core.toml` (kind analog) checks the drawn core for DRC, LVS and its one row, the output mirror's ratio. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml` and `signoff/probe_core.limits.toml`.
 
-Today the channel's verdict is `SIGNOFF OPEN`. Every item that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints. The Verilog-A model, its bench and the datasheet are not built yet. The planted fault `core_startup_removed` is a listed miss, which also blocks `SIGNOFF PASS`: the core starts without its start-up at every corner tried, because with any small equal leakage into A and B, Q1 at eight times the current density puts A above B and the OTA pulls VG down by itself. The start-up stays in the product, and no case was found in which the core needs it.
+Today the channel's verdict is `SIGNOFF OPEN`. Every item that is not met yet is listed with its reason in `signoff/pending`, which CI prints. The planted fault `core_startup_removed` is a listed miss, which blocks `SIGNOFF PASS` and the release: the core starts without its start-up at every corner tried, because with any small equal leakage into A and B, Q1 at eight times the current density puts A above B and the OTA pulls VG down by itself. The start-up stays in the product, and no case was found in which the core needs it.
 
 In the sign-off run of 88215d7, `make test` took 50 minutes on 8 cores: the channel's configuration 49.9 minutes (spec group 33.6, planted faults 16.3) with the core's 8.8 minutes beside it. That misses the 30-minute aim, which is listed as `ci_time`.
 
 The trim bench (`benches/trim.tcl`) drives one ngspice process through a pipe, so that the readings at 25 C and 105 C and the sweeps share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`. A nominal corner run sweeps 1.62 V, 1.8 V and 1.98 V in 15 C steps. A mismatch sample is judged only on the yield row, so it takes its two trim readings and the errors at -40 C and 125 C at 1.62 V. The bench tells the two apart by `SIGNOFF_SEED`, which signoff leaves empty for nominal runs.
+
+The model bench (`benches/model.tcl`) drives the channel through the same pipe (`benches/pipe.tcl`). At each corner it reads the untrimmed line at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step at SLOPE = 20 and the offset step at OFFSET = 20 at 25 C and 125 C, and fits the model's parameters. It then runs the compiled model in ngspice at those parameters and compares it with the channel at the same three temperatures and two supplies at the code pairs (10, 26) and (23, 5), which the extraction never uses. The largest difference is `model.error_c`. Two planted faults aim at it: the DAC's bits 3 and 4 exchanged (`dac_bits_exchanged_model`) and the model's offset term with its sign reversed (`model_offset_reversed`).
 
 The gradient bench (`benches/gradient.tcl`) reads each pnp's box and emitter net from a flat Magic extraction of the built GDS, finds the same pnp in the simulated netlist by its emitter net, and sets each unit's `dtemp` for 2 C between the array's outer edges along x, y and both diagonals.
 
