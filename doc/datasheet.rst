@@ -324,10 +324,21 @@ core extracted, codes 16).
 ============ ============== ============== ==============
 Frequency    tt             slow_cold      fast_hot
 ============ ============== ============== ==============
-@PSRR_ROWS@
+1 Hz         0.060 C/V      0.093 C/V      0.068 C/V
+1 kHz        17.7 C/V       25.5 C/V       12.4 C/V
+10 kHz       177 C/V        254 C/V        124 C/V
+100 kHz      1527 C/V       1861 C/V       1186 C/V
+1 MHz        163 C/V        109 C/V        287 C/V
 ============ ============== ============== ==============
 
-@PSRR_NOTE@
+At DC the cascoded OTA holds the reading within 0.1 C per volt. Above
+1 kHz the rejection falls at 20 dB a decade up to the core loop's crossover
+near 180 kHz, where VOUT follows VDD with a gain of about +9.7 dB at tt
+(1527 C/V at 100 kHz). Ripple of 10 mV at 100 kHz therefore reads as about
+15 C while it lasts. The supply must be filtered, or the ADC must average
+over many ripple periods, beside a switching power stage. This is not a row
+of the specification, and the circuit is unchanged. The figures come from
+the record run of commit 865a337 (``make records``, core extracted).
 
 .. image:: plots/supply_rejection.png
    :width: 600px

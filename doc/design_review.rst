@@ -237,9 +237,13 @@ names the fix as built and the run or test that covers it.
      - A supply ramp drives current through the OTA's Miller capacitor
        into VG, about 3 C at the output while a 1.62 V/ms ramp lasts.
      - minor
-     - None in the circuit yet. The datasheet will give the supply
-       rejection from DC to 1 MHz at each corner.
-     - pending: ``datasheet``.
+     - None in the circuit. The datasheet gives the supply rejection from
+       1 Hz to 1 MHz at each corner (record run of commit 865a337). At DC
+       it is under 0.1 C/V since the OTA's cascodes, but it rises at 20 dB
+       a decade to about 1500 C/V (VOUT/VDD of +9.7 dB) near the loop's
+       crossover at 100 kHz, so ripple from a nearby power stage must be
+       filtered or averaged. The case's estimate was low.
+     - Datasheet, section 8; ``benches/records/supply_rejection.sp``.
    * - R24
      - The common centroid cancels a gradient only to first order, and Q1
        at a corner moves the reading by -7.5 C.
