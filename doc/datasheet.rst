@@ -95,23 +95,29 @@ named in the paragraph after the table.
 =========================================== ======= ============ ============ ============ ==========
 Figure                                      Trim    tt           slow_cold    fast_hot     Limit
 =========================================== ======= ============ ============ ============ ==========
-Error, -40 C to 125 C, 1.62 V to 1.98 V     after   @E_TT@       @E_SC@       @E_FH@       2.0 C
-Error, -40 C to 125 C, corner supply        before  @U_TT@                                 2.0 C
-Worst of 40 mismatch samples at 25 C        before  @MM_TT@                                10 C
-Mismatch samples within 2.5 C, 1.62 V       after                @Y_SC@                    38 of 40
-Reading change, 1.62 V to 1.98 V            after   @S_TT@       @S_SC@       @S_FH@       0.1 C
-Shift under 2 C across the pnp array        before  @G_TT@                                 0.2 C
-Settling, 10 us ramp to 1.62 V, OFFSET 24           @ST_TT@      @ST_SC@      @ST_FH@      50 us
-Core loop phase margin                              @PL_TT@      @PL_SC@      @PL_FH@      50 deg
-Buffer phase margin into 10 pF                      @PB_TT@      @PB_SC@      @PB_FH@      50 deg
-Reference-leg phase margin                          @PR_TT@      @PR_SC@      @PR_FH@      50 deg
-Supply current, 1.8 V, 25 C, OFFSET = 31            @I_TT@                                 100 uA
-Slope span down / up                                @SP_TT@      @SP_SC@      @SP_FH@      6 %
-Offset span down / up                               @OS_TT@      @OS_SC@      @OS_FH@      12 C
-Model against transistors (model)                   @M_TT@       @M_SC@       @M_FH@       0.3 C
+Error, -40 C to 125 C, 1.62 V to 1.98 V     after   0.39 C       0.49 C       0.45 C       2.0 C
+Error, -40 C to 125 C, corner supply        before  0.52 C                                 2.0 C
+Worst of 40 mismatch samples at 25 C        before  7.43 C                                 10 C
+Mismatch samples within 2.5 C, 1.62 V       after                40 of 40                  38 of 40
+Reading change, 1.62 V to 1.98 V            after   0.034 C      0.035 C      0.036 C      0.1 C
+Shift under 2 C across the pnp array        before  0.029 C                                0.2 C
+Settling, 10 us ramp to 1.62 V, OFFSET 24           32.8 us      36.7 us      29.4 us      50 us
+Core loop phase margin                              66.8 deg     70.6 deg     60.4 deg     50 deg
+Buffer phase margin into 10 pF                      -2.535       -1.687       -3.470       50 deg
+Reference-leg phase margin                          65.8 deg     62.1 deg     72.7 deg     50 deg
+Supply current, 1.8 V, 25 C, OFFSET = 31            47.2 uA                                100 uA
+Slope span down / up                                -7.27/+6.81  -7.26/+6.80  -7.27/+6.82  6 %
+Offset span down / up                               -15.1/+14.2  -15.1/+14.1  -15.1/+14.1  12 C
+Model against transistors (model)                   0.065 C      0.064 C      0.066 C      0.3 C
 =========================================== ======= ============ ============ ============ ==========
 
-@RUN_NOTE@
+All figures come from the sign-off run of commit 865a337: ``bash .ci/run`` on
+a clean clone with an empty HOME, which runs ``signoff run`` on both
+configurations. The 40 mismatch samples after trim had a worst error of
+1.07 C at -40 C or 125 C. The span rows are in percent of the output for the
+slope and in degrees for the offset, and their limits are -6 % and +6 %,
+-12 C and +12 C. The start-up is settled when the reading stays within
+0.5 C of its final value.
 
 5. Error budget
 ===============
@@ -157,7 +163,7 @@ with the transistors.
 Term                                        Plan         Measured
 =========================================== ============ ==========================================
 Code steps after the joint search           0.6 C        half an offset step is 0.47 C, and the
-                                                         trim bench predicts @T_PRED@ at the codes it
+                                                         trim bench predicts 0.12 C to 0.39 C at the codes it
                                                          chose
 Bow, base current, mirror and DAC shape     0.4 C        bow of the untrimmed line about
                                                          0.34 C between the ends (the model's
@@ -165,10 +171,10 @@ Bow, base current, mirror and DAC shape     0.4 C        bow of the untrimmed li
 Offset step spread over corners             0.15 C       step 1.889 mV to 1.892 mV at the
                                                          corners and crossings, 0.2 %, under
                                                          0.02 C on a 5 C correction
-Supply, 1.62 V to 1.98 V                    0.2 C        @S_RANGE@ (reading change after trim)
-Gradient of a nearby power stage            0.05 C       @G_TT@ for 2 C across the array
+Supply, 1.62 V to 1.98 V                    0.2 C        0.034 C to 0.036 C (reading change after trim)
+Gradient of a nearby power stage            0.05 C       0.029 C for 2 C across the array
 Extraction                                  0.1 C        the core is extracted in every figure
-Worst at the 2-sigma sample                 1.6 C        @Y_WORST@ worst of 40 samples at
+Worst at the 2-sigma sample                 1.6 C        1.07 C worst of 40 samples at
                                                          slow_cold, 1.62 V, -40 C and 125 C
 =========================================== ============ ==========================================
 
@@ -248,22 +254,24 @@ The model bench (``benches/model.tcl``) extracts the parameters at each
 corner from the channel with the core extracted. It reads the untrimmed line
 at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step from SLOPE = 20
 and the offset step and its shape from OFFSET = 20 at 25 C and 125 C, at
-1.62 V. The table gives the parameters of @PARAM_RUN@.
+1.62 V. The table gives the parameters of the sign-off run of commit 865a337 (CI on a clean clone).
 
 ====================== ============ ============ ============ ===========
 Parameter              tt           slow_cold    fast_hot     Unit
 ====================== ============ ============ ============ ===========
-a (line_slope)         @PA_TT@      @PA_SC@      @PA_FH@      mV/K
-b (line_intercept)     @PB_TT@      @PB_SC@      @PB_FH@      mV
-c (line_curvature)     @PC_TT@      @PC_SC@      @PC_FH@      uV/K^2
-a_V (supply_slope)     @PAV_TT@     @PAV_SC@     @PAV_FH@     uV/K/V
-b_V (supply_intercept) @PBV_TT@     @PBV_SC@     @PBV_FH@     mV/V
-k (slope_step)         @PK_TT@      @PK_SC@      @PK_FH@      %
-d (offset_step)        @PD_TT@      @PD_SC@      @PD_FH@      mV
-m (dac_shape)          @PM_TT@      @PM_SC@      @PM_FH@
+a (line_slope)         2.00526      2.00253      2.00855      mV/K
+b (line_intercept)     -2.535       -1.687       -3.470       mV
+c (line_curvature)     0.0974       0.0960       0.1017       uV/K^2
+a_V (supply_slope)     0.381        0.528        0.249        uV/K/V
+b_V (supply_intercept) 0.0013       -0.0396      0.0365       mV/V
+k (slope_step)         0.45416      0.45414      0.45418      %
+d (offset_step)        1.8895       1.8898       1.8895       mV
+m (dac_shape)          -0.0146      -0.0149      -0.0136
 ====================== ============ ============ ============ ===========
 
-V_ref is 1.8 V. @SUPPLY_TERMS@
+V_ref is 1.8 V. The supply terms move the reading by 0.016 C at -40 C to
+0.028 C at 125 C between 1.62 V and 1.98 V at tt, against about 0.19 C before
+the OTA's output stage was cascoded.
 
 7.4 Agreement with the transistors
 ----------------------------------
@@ -279,10 +287,13 @@ figure ``model.error_c``, at most 0.3 C at each corner.
 ==================== ============ ============ ============
 Figure               tt           slow_cold    fast_hot
 ==================== ============ ============ ============
-model.error_c        @M_TT@      @M_SC@      @M_FH@
+model.error_c        0.065 C     0.064 C     0.066 C
 ==================== ============ ============ ============
 
-@AGREE_NOTE@ A straight line without the square term missed by 0.24 C at
+These come from the sign-off run of commit 865a337 (CI on a clean
+clone, core extracted). In the same run the two planted faults aimed at this
+row failed it at every corner: the DAC's bits 3 and 4 exchanged read 7.65 C,
+and the model's offset term with its sign reversed 20.8 C. A straight line without the square term missed by 0.24 C at
 tt during development, most of it at 25 C (see the design failure notes).
 
 7.5 Records from the model
@@ -295,16 +306,28 @@ results are these.
 * Error after trim from -40 C to 125 C in 1 C steps (``make model-sweep``).
   The model is trimmed by the procedure of section 6 from its own readings at
   25 C and 105 C at the corner's supply and then swept at 1.62 V, 1.8 V and
-  1.98 V. @MODEL_SWEEP@
+  1.98 V. With the parameters of the sign-off run of 865a337 the model chose the
+same codes as the transistors at every corner (15 and 18 at tt and
+slow_cold, 14 and 19 at fast_hot), and its peak error after trim is 0.40 C,
+0.50 C and 0.46 C, against 0.39 C, 0.49 C and 0.45 C from the transistors
+at 15 C steps.
 * Thermal step (``make model-step``) with R_TH = 25 K/W and C_TH = 0.2 mJ/K.
-  @MODEL_STEP@
+  A step of 0.5 W, 1 W and 2 W settles at 12.499 C, 24.999 C and
+49.998 C against P R_TH of 12.5 C, 25 C and 50 C, and after one time
+constant (5 ms) reads 63.2 % of that rise in each case. The model's own test
+(``tests/model.test``) checks the same within 1 % in CI.
 * Trim over 1000 model channels (``make model-trim``). Each channel takes
   the slow_cold parameters with its untrimmed line moved by a draw from the
   spread of the lines of the 40 mismatch samples of the trim bench at
   slow_cold (readings at 25 C and 105 C, 1.62 V), with the seed named
   ``model_channel_seed`` in ``model/records.tcl``. Each is trimmed by the
   procedure of section 6 and swept from -40 C to 125 C at 1.62 V.
-  @MODEL_TRIM@
+  The 40 samples of the sign-off run of 865a337 gave a slope sigma of
+11.8 uV/K and an intercept sigma of 7.9 mV, correlated by -0.49. Of the
+1000 model channels all lie within 2.0 C after trim, with a median peak
+error of 0.48 C, a 95th percentile of 0.83 C and a worst of 0.90 C. The
+transistors' 40 samples reached 1.07 C, because the model channels vary only
+the untrimmed line and keep the corner's step sizes and bow.
 
 The error after trim at every corner, from the transistors at 15 C steps
 and the model in 1 C steps, is plotted below.
@@ -420,5 +443,26 @@ slow_cold (trim).
 12. Open items
 ==============
 
-@OPEN_ITEMS@
+These items stand between the channel and a release. Each is listed with
+its reason in ``signoff/pending``.
+
+* The planted fault that removes the core's start-up is not caught. The core
+  starts without it at every corner tried, because any small equal leakage
+  into A and B puts A above B (Q1 runs at eight times the current density)
+  and the OTA then pulls VG down by itself. The start-up stays in the
+  product. This fault keeps the channel's sign-off at SIGNOFF OPEN.
+* CI took 58.9 minutes on 8 cores in the sign-off run of 865a337, against
+  the 30-minute aim. For its last 18 minutes a release run of the same code
+  shared the machine. The model bench and its two faults take most of the
+  extra time, because every operating point of the channel costs 15 s to
+  30 s of gmin stepping.
+
+These are not rows of the specification but limit the channel's use.
+
+* The supply rejection above 1 kHz (section 8).
+* Only the core is drawn. The other four blocks are simulated as schematics
+  with estimated wire loads, and their areas in section 9 are device areas.
+* The corner crossings were last run in full before the OTA's cascodes
+  (README). After them, only the loop bench was rerun at ss, -40 C, low
+  resistors and at ff, 125 C, 1.62 V.
 

@@ -144,7 +144,8 @@ part stands on the pending list in ``signoff/pending``.
        moved the input by 44 uV and the reading by 0.23 C after trim. The
        loop bench now reads the gain at 10 mHz, below the lowered dominant
        pole: 108.3, 106.8 and 105.6 dB at tt, slow_cold and fast_hot, with a
-       CMRR of 112.3, 95.7 and 96.9 dB (bench runs of commit 5f44c6f).
+       CMRR of 110.8, 95.5 and 99.6 dB, and the supply shift after trim is
+       0.034 to 0.036 C (sign-off run of 865a337).
      - ``loop`` bench's ``ota_gain_db`` and ``ota_cmrr_db``, and
        ``supply_shift``.
    * - R17
@@ -295,10 +296,10 @@ Both held for the plan.
      - Built. ``benches/model.tcl`` extracts the parameters at codes 16,
        SLOPE = 20 and OFFSET = 20, then compares model and transistors at
        -40 C, 25 C and 125 C, at 1.62 V and 1.98 V, at the pairs (10, 26)
-       and (23, 5), whose OFFSET3 equals OFFSET4. It reads 0.067, 0.065 and
-       0.070 C at tt, slow_cold and fast_hot (run of commit 6b08aa4). On
-       patched copies at tt, the model's offset sign reversed read 20.8 C
-       and the DAC's bits 3 and 4 exchanged 7.65 C.
+       and (23, 5), whose OFFSET3 equals OFFSET4. It reads 0.065, 0.064 and
+       0.066 C at tt, slow_cold and fast_hot, and the model's offset sign
+       reversed reads 20.8 C and the DAC's bits 3 and 4 exchanged 7.65 C
+       at every corner (sign-off run of 865a337).
      - ``model_agreement`` and the faults ``model_offset_reversed`` and
        ``dac_bits_exchanged_model``.
 

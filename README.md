@@ -47,46 +47,40 @@ The top subcircuit `gorse_probe` in `spice/gorse_probe.spice` has these ports, i
 
 ## 3. Results
 
-The table gives the figures of the sign-off run of commit 88215d7 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on both configurations). Every bench simulated the core from its extracted layout and the other four blocks as schematics with estimated wire loads. The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged.
+The table gives the figures of the sign-off run of commit 865a337 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on both configurations). Every bench simulated the core from its extracted layout and the other four blocks as schematics with estimated wire loads. The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged. The datasheet, `doc/datasheet.rst`, gives the error budget, the model, the supply rejection and the curves.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.52 C | | | transfer |
-| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 8.71 C | | | untrimmed |
-| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.51 C | 0.62 C | 0.57 C | trim |
-| Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 0.96 C) | | trim |
+| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 7.43 C | | | untrimmed |
+| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.39 C | 0.49 C | 0.45 C | trim |
+| Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 1.07 C) | | trim |
 | Reading shift under a 2 C gradient across the pnp array | 0.2 C at tt | 0.029 C | | | gradient |
 | Slope span down / up | -6 % / +6 % | -7.27 / +6.81 % | -7.26 / +6.80 % | -7.27 / +6.82 % | span |
 | Offset span down / up | -12 C / +12 C | -15.13 / +14.18 C | -15.06 / +14.12 C | -15.08 / +14.14 C | span |
-| Settling after a 10 us ramp to 1.62 V | 50 us | 32.7 us | 36.2 us | 29.3 us | startup |
+| Settling after a 10 us ramp to 1.62 V | 50 us | 32.8 us | 36.7 us | 29.4 us | startup |
 | Settling after a 1 ms ramp to 1.62 V | 1050 us | 1002.3 us | 1004.3 us | 1001.5 us | startup_slow |
-| Core loop phase margin | 50 deg | 67.3 deg | 71.2 deg | 60.8 deg | loop |
+| Core loop phase margin | 50 deg | 66.8 deg | 70.6 deg | 60.4 deg | loop |
 | Buffer phase margin through the tap tree | 50 deg | 74.8 deg | 80.1 deg | 66.3 deg | buffer |
 | Reference-leg phase margin | 50 deg | 65.8 deg | 62.1 deg | 72.7 deg | reference |
-| Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 46.3 uA | | | idd |
+| Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 47.2 uA | | | idd |
+| Model against transistors | 0.3 C | 0.065 C | 0.064 C | 0.066 C | model |
 | Output-to-branch-B ratio error of the drawn core | 0.1 % | 0.030 % | 0.046 % | 0.019 % | core |
-| Error after trim at typical (stretch) | 1.0 C | 0.51 C | | | trim |
-| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.23 C | 0.23 C | 0.23 C | trim |
+| Error after trim at typical (stretch) | 1.0 C | 0.39 C | | | trim |
+| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.034 C | 0.035 C | 0.036 C | trim |
 
 The same run printed these supporting figures.
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| dVBE at 25 C | 54.10 mV | | | transfer |
-| Output-to-branch-B current ratio at -40 C / 125 C | 4.0012 / 3.9996 | | | transfer |
-| Output-to-branch-B current ratio at 1.62 V / 1.98 V | 4.0002 / 4.0002 | | | transfer |
-| Reading shift along x / y / either diagonal | 0.029 / 0.029 / 0.015 C | | | gradient |
-| Q2 unit current shares under the x gradient, lowest / highest | 0.975 / 1.025 | | | gradient |
-| OTA gain / CMRR in the loop | 82.1 / 111.1 dB | 79.4 / 95.7 dB | 82.5 / 93.9 dB | loop |
-| OTA tail / pair VSD | 0.74 / 0.66 V | 0.25 / 0.92 V | 1.36 / 0.30 V | loop |
+| OTA gain (at 10 mHz) / CMRR in the loop | 108.3 / 110.8 dB | 106.8 / 95.5 dB | 105.6 / 99.6 dB | loop |
+| OTA output cascode VDS / tail copy margin | 0.41 / 0.101 V | 0.19 / 0.110 V | 0.63 / 0.085 V | loop |
 | Offset step I_U R_foot | 1.891 mV | 1.890 mV | 1.892 mV | reference |
-| DAC shape m, -40 to 25 C / 25 to 125 C | +0.011 / -0.015 | +0.013 / -0.015 | +0.011 / -0.013 | reference |
-| PTAT copy / its cascode VSD | 0.27 / 0.95 V | 0.19 / 0.80 V | 0.40 / 1.05 V | reference |
 | Trimmed codes, slope / offset | 15 / 18 | 15 / 18 | 14 / 19 | trim |
 
-The stretch supply shift (0.23 C against 0.1 C) and the OTA gain at slow_cold (79.4 dB against the plan's 80 dB) are open. The model row has no bench yet. Every open item is listed in `signoff/pending`.
+The planted faults were caught as follows: the buffer's Miller capacitor halved gave 41.6 deg at fast_hot, the DAC's bits 3 and 4 exchanged gave an offset span of -7.5 C and a model difference of 7.65 C, the model's offset sign reversed gave 20.8 C, the reference leg's start-up removed gave 218 us at slow_cold, and Q1 at a corner of the array gave a gradient shift of 7.56 C. The core start-up removed is a listed miss.
 
-The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup`) at commit 1c5e6a7, with the core extracted from its layout while its mirror was still one row. They were not rerun after the mirror was redrawn as two rows, which changes only the core's wiring capacitance. Every row was met. The start-up runs are at 1.62 V.
+The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup`) at commit 1c5e6a7, with the core extracted from its layout while its mirror was still one row. They were not rerun after the mirror was redrawn as two rows, which changes only the core's wiring capacitance, nor after the OTA's output stage and tail were cascoded. After the cascodes only the loop bench was rerun at two crossings: at ss, -40 C, low R the margin is 66.6 deg, the CMRR 92.7 dB and the output cascode has 0.15 V, and at ff, 125 C, 1.62 V the margin is 60.7 deg and the CMRR 108.3 dB. Every row was met in the table below, which is from the OTA before the cascodes. The start-up runs are at 1.62 V.
 
 | Figure | ss, -40 C, low R | ss, 125 C | ff, -40 C | ff, 125 C, 1.62 V | ff, high R |
 |---|---|---|---|---|---|
@@ -150,7 +144,7 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 Today the channel's verdict is `SIGNOFF OPEN`. Every item that is not met yet is listed with its reason in `signoff/pending`, which CI prints. The planted fault `core_startup_removed` is a listed miss, which blocks `SIGNOFF PASS` and the release: the core starts without its start-up at every corner tried, because with any small equal leakage into A and B, Q1 at eight times the current density puts A above B and the OTA pulls VG down by itself. The start-up stays in the product, and no case was found in which the core needs it.
 
-In the sign-off run of 88215d7, `make test` took 50 minutes on 8 cores: the channel's configuration 49.9 minutes (spec group 33.6, planted faults 16.3) with the core's 8.8 minutes beside it. That misses the 30-minute aim, which is listed as `ci_time`.
+In the sign-off run of 865a337, `make test` took 58.9 minutes on 8 cores: the channel's configuration 58.7 minutes (spec group 31.8, planted faults 26.9) with the core's 7.5 minutes beside it. A release run of the same code shared the machine for the last 18 minutes. That misses the 30-minute aim, which is listed as `ci_time`.
 
 The trim bench (`benches/trim.tcl`) drives one ngspice process through a pipe, so that the readings at 25 C and 105 C and the sweeps share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`. A nominal corner run sweeps 1.62 V, 1.8 V and 1.98 V in 15 C steps. A mismatch sample is judged only on the yield row, so it takes its two trim readings and the errors at -40 C and 125 C at 1.62 V. The bench tells the two apart by `SIGNOFF_SEED`, which signoff leaves empty for nominal runs.
 
