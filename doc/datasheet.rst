@@ -130,24 +130,26 @@ referred to the reading at 5.6 C/mV, because the loop holds DB at A plus the
 offset and the output follows R1's current, and the buffer's offset at
 0.5 C/mV, the inverse of the 2 mV/K gain. The plan's one-sigma budget is set
 beside the spread measured over 40 mismatch samples at tt and 25 C (record
-run ``block_spread`` of ``make records``, seeds 1 to 40, the same draws as
-the untrimmed bench), in which each block's offset was read from its own
-nodes and the remainder is the reading error less the two offsets.
+run ``block_spread`` of ``make records`` on the code of commit 865a337, the
+same 40 draws as the untrimmed bench), in which each block's offset was read
+from its own nodes and the remainder is each sample's reading error less its
+two referred offsets. The terms are not independent, so they do not add in
+root sum to the total.
 
 =========================================== ============ =========================
 Source                                      Plan, sigma  Measured, sigma
 =========================================== ============ =========================
-OTA input offset                            2.2 C        @B_OTA@
-Output buffer offset                        0.5 C        @B_BUF@
-pnp, mirrors, resistors and DAC             1.3 C        @B_REST@
-Total                                       2.6 C        @B_TOTAL@
-Systematic, nominal channel                 0.6 C        @B_SYS@
-Worst of 40 samples                         7.1 C        @B_WORST@
+OTA input offset                            2.2 C        3.39 C (0.605 mV)
+Output buffer offset                        0.5 C        0.35 C (0.70 mV)
+pnp, mirrors, resistors and DAC             1.3 C        1.90 C
+Total                                       2.6 C        3.44 C
+Systematic, nominal channel                 0.6 C        -0.48 C
+Worst of 40 samples                         7.1 C        7.43 C
 =========================================== ============ =========================
 
 The plan's pnp, mirror, resistor and DAC terms (0.9, 0.7, 0.45, 0.4 and
 0.3 C) are shown as their root sum. The OTA's offset is the largest term.
-Its pair is 3000 um^2 a side, and the measured sigma is @B_OTA_MV@ against
+Its pair is 3000 um^2 a side, and the measured sigma is 0.605 mV against
 the plan's 0.40 mV.
 
 5.2 After trim
@@ -287,7 +289,7 @@ figure ``model.error_c``, at most 0.3 C at each corner.
 ==================== ============ ============ ============
 Figure               tt           slow_cold    fast_hot
 ==================== ============ ============ ============
-model.error_c        0.065 C     0.064 C     0.066 C
+model.error_c        0.065 C      0.064 C      0.066 C
 ==================== ============ ============ ============
 
 These come from the sign-off run of commit 865a337 (CI on a clean
@@ -304,33 +306,39 @@ the parameters of the model bench's record run at each corner. Their
 results are these.
 
 * Error after trim from -40 C to 125 C in 1 C steps (``make model-sweep``).
-  The model is trimmed by the procedure of section 6 from its own readings at
-  25 C and 105 C at the corner's supply and then swept at 1.62 V, 1.8 V and
-  1.98 V. With the parameters of the sign-off run of 865a337 the model chose the
-same codes as the transistors at every corner (15 and 18 at tt and
-slow_cold, 14 and 19 at fast_hot), and its peak error after trim is 0.40 C,
-0.50 C and 0.46 C, against 0.39 C, 0.49 C and 0.45 C from the transistors
-at 15 C steps.
+  The model is trimmed by the procedure of section 6 from its own readings
+  at 25 C and 105 C at the corner's supply and then swept at 1.62 V, 1.8 V
+  and 1.98 V. With the parameters of the sign-off run of 865a337 the model
+  chose the same codes as the transistors at every corner (15 and 18 at tt
+  and slow_cold, 14 and 19 at fast_hot), and its peak error after trim is
+  0.40 C, 0.50 C and 0.46 C, against 0.39 C, 0.49 C and 0.45 C from the
+  transistors at 15 C steps.
 * Thermal step (``make model-step``) with R_TH = 25 K/W and C_TH = 0.2 mJ/K.
-  A step of 0.5 W, 1 W and 2 W settles at 12.499 C, 24.999 C and
-49.998 C against P R_TH of 12.5 C, 25 C and 50 C, and after one time
-constant (5 ms) reads 63.2 % of that rise in each case. The model's own test
-(``tests/model.test``) checks the same within 1 % in CI.
+  A step of 0.5 W, 1 W and 2 W settles at 12.499 C, 24.999 C and 49.998 C
+  against P R_TH of 12.5 C, 25 C and 50 C, and after one time constant (5
+  ms) reads 63.2 % of that rise in each case. The model's own test
+  (``tests/model.test``) checks the same within 1 % in CI.
 * Trim over 1000 model channels (``make model-trim``). Each channel takes
   the slow_cold parameters with its untrimmed line moved by a draw from the
   spread of the lines of the 40 mismatch samples of the trim bench at
   slow_cold (readings at 25 C and 105 C, 1.62 V), with the seed named
   ``model_channel_seed`` in ``model/records.tcl``. Each is trimmed by the
-  procedure of section 6 and swept from -40 C to 125 C at 1.62 V.
-  The 40 samples of the sign-off run of 865a337 gave a slope sigma of
-11.8 uV/K and an intercept sigma of 7.9 mV, correlated by -0.49. Of the
-1000 model channels all lie within 2.0 C after trim, with a median peak
-error of 0.48 C, a 95th percentile of 0.83 C and a worst of 0.90 C. The
-transistors' 40 samples reached 1.07 C, because the model channels vary only
-the untrimmed line and keep the corner's step sizes and bow.
+  procedure of section 6 and swept from -40 C to 125 C at 1.62 V. The 40
+  samples of the sign-off run of 865a337 gave a slope sigma of 11.8 uV/K and
+  an intercept sigma of 7.9 mV, correlated by -0.49. Of the 1000 model
+  channels all lie within 2.0 C after trim, with a median peak error of 0.48
+  C, a 95th percentile of 0.83 C and a worst of 0.90 C. The transistors' 40
+  samples reached 1.07 C, because the model channels vary only the untrimmed
+  line and keep the corner's step sizes and bow.
+
+A record run of the model bench started at low priority beside CI ran past
+the bench's 30-minute limit at all three corners and gave no parameters, so
+the records above take the parameters and samples of the sign-off run of
+865a337 (``RECORD_MODEL_RUN`` and ``RECORD_TRIM_RUN`` name its folder).
 
 The error after trim at every corner, from the transistors at 15 C steps
-and the model in 1 C steps, is plotted below.
+(the trim bench's nominal runs of the sign-off run of 865a337) and the model
+in 1 C steps, is plotted below.
 
 .. image:: plots/error_after_trim.png
    :width: 600px
