@@ -198,6 +198,77 @@ test odd-options {an option without its value} -body {
     ::gorse::trim::solve {0.5963 25.0} {0.7563 105.0} -dac_shape
 } -returnCodes error -match glob -result {trim: options must come in pairs*}
 
+# ------------------------------------------------------------------------------
+# Averaged readings
+# ------------------------------------------------------------------------------
+
+proc samples_about {reading offsets} {
+    lassign $reading vout temp
+    list [lmap offset $offsets {expr {$vout + $offset}}] $temp
+}
+
+test average-known {samples about the true reading give the single reading's codes} -body {
+    set line [untrimmed_line 19 13]
+    set first [samples_about [reading $line 25.0] {-0.2e-3 0.1e-3 0.0 0.1e-3}]
+    set second [samples_about [reading $line 105.0] {0.3e-3 -0.3e-3}]
+    set result [::gorse::trim::solve $first $second {*}$steps]
+    list [codes $result] [dict get $result samples]
+} -result {{19 13} {4 2}}
+
+test average-mean {the reading is the mean of its samples, in either order} -body {
+    set line [untrimmed_line 16 16]
+    lassign [reading $line 105.0] hot
+    set up   [::gorse::trim::solve [list {0.5960 0.5962 0.5970} 25.0] [list $hot 105.0] {*}$steps]
+    set down [::gorse::trim::solve [list {0.5970 0.5962 0.5960} 25.0] [list $hot 105.0] {*}$steps]
+    set mean [expr {(0.5960 + 0.5962 + 0.5970) / 3.0}]
+    set a [dict get $up line_volts_per_kelvin]
+    set b [dict get $up line_intercept_volts]
+    set other [expr {[dict get $down line_volts_per_kelvin] * 298.15 + [dict get $down line_intercept_volts]}]
+    list [expr {abs($a * 298.15 + $b - $mean) < 1e-12}] [expr {abs($other - $mean) < 1e-12}] [expr {[codes $up] eq [codes $down]}]
+} -result {1 1 1}
+
+test average-empty {a reading with no sample is refused} -body {
+    ::gorse::trim::solve {{} 25.0} {0.7563 105.0}
+} -returnCodes error -match glob -result {trim: first reading holds no voltage sample}
+
+test average-garbled {a sample that is not a number is refused} -body {
+    ::gorse::trim::solve {{0.5963 0.5964} 25.0} {{0.7563 0.75x3} 105.0}
+} -returnCodes error -match glob -result {trim: second reading voltage is not a number*}
+
+test average-spread {a sample 2 mV off the median is refused at 0.15 C rms} -body {
+    ::gorse::trim::solve {{0.5963 0.5964 0.5983} 25.0} {0.7563 105.0}
+} -returnCodes error -match glob -result {trim: first reading sample 0.598300 V lies 1.90 mV from the median*}
+
+test average-spread-low {the same sample below the median is refused too} -body {
+    ::gorse::trim::solve {{0.5943 0.5963 0.5964} 25.0} {0.7563 105.0}
+} -returnCodes error -match glob -result {trim: first reading sample 0.594300 V lies 2.00 mV*}
+
+test average-spread-noise {the allowed spread follows the stated noise} -body {
+    dict get [::gorse::trim::solve {{0.5963 0.5964 0.5983} 25.0} {0.7563 105.0} -noise_rms_c 0.3] samples
+} -result {3 1}
+
+test noise-gain-known {readings at 25 C and 105 C double the noise at -40 C} -body {
+    format %.4f [::gorse::trim::noise_gain]
+} -result [format %.4f [expr {hypot(145.0 / 80.0, 65.0 / 80.0)}]]
+
+test samples-needed-known {0.15 C rms needs 80 samples a reading, 0.216 C needs 166} -body {
+    list [::gorse::trim::samples_needed] [::gorse::trim::samples_needed -noise_rms_c 0.216]
+} -result {80 166}
+
+test samples-needed-double {twice the noise needs four times the samples} -body {
+    list [::gorse::trim::samples_needed -noise_rms_c 0.1] [::gorse::trim::samples_needed -noise_rms_c 0.2]
+} -result {36 143}
+
+test samples-needed-result {the solver states the averaging for its own temperatures} -body {
+    set line [untrimmed_line 16 16]
+    set result [::gorse::trim::solve [reading $line 105.0] [reading $line 25.0] {*}$steps]
+    dict get $result samples_needed
+} -result 80
+
+test samples-needed-garbled {a noise that is not a number is refused} -body {
+    ::gorse::trim::samples_needed -noise_rms_c high
+} -returnCodes error -match glob -result {trim: option -noise_rms_c is not a number*}
+
 test bits-lsb-first {code pins are LSB first} -body {
     list [::gorse::trim::bits 16] [::gorse::trim::bits 11] [::gorse::trim::bits 0] [::gorse::trim::bits 31]
 } -result {{0 0 0 0 1} {1 1 0 1 0} {0 0 0 0 0} {1 1 1 1 1}}

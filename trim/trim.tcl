@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval ::gorse::trim {
-    namespace export solve predict
+    namespace export solve predict samples_needed noise_gain
 
     # --------------------------------------------------------------------------
     # Nominal design values
@@ -23,7 +23,16 @@ namespace eval ::gorse::trim {
         t_max        125.0 \
         t_grid       1.0 \
         code_mid     16 \
-        code_max     31]
+        code_max     31 \
+        noise_rms_c  0.15 \
+        noise_add_c  0.1 \
+        sigmas       3.0 \
+        first_c      25.0 \
+        second_c     105.0]
+
+    # A sample further than this many noise sigmas from its reading's median
+    # is a tester fault, not noise.
+    variable outlier_sigmas 5.0
 
     # Plausibility window for a reading; anything outside is a wiring or
     # tester fault rather than a channel to trim.
@@ -55,7 +64,7 @@ proc ::gorse::trim::Number {what value} {
     return [expr {double($value)}]
 }
 
-proc ::gorse::trim::Reading {what reading} {
+proc ::gorse::trim::Reading {what reading settings} {
     variable vout_min
     variable vout_max
     variable temp_min
@@ -64,8 +73,8 @@ proc ::gorse::trim::Reading {what reading} {
     if {[catch {llength $reading} count] || $count != 2} {
         Fail "$what must be a pair {vout_volts temp_celsius}, got '$reading'"
     }
-    lassign $reading vout temp
-    set vout [Number "$what voltage" $vout]
+    lassign $reading samples temp
+    set vout [Average $what $samples $settings]
     set temp [Number "$what temperature" $temp]
     if {$vout < $vout_min || $vout > $vout_max} {
         Fail "$what voltage $vout V lies outside $vout_min V to $vout_max V"
@@ -73,7 +82,37 @@ proc ::gorse::trim::Reading {what reading} {
     if {$temp < $temp_min || $temp > $temp_max} {
         Fail "$what temperature $temp C lies outside $temp_min C to $temp_max C"
     }
-    return [list $vout $temp]
+    return [list $vout $temp [llength $samples]]
+}
+
+# One reading may be a list of ADC samples of VOUT, which is averaged. The
+# spread is judged against the channel's stated noise: a sample more than
+# outlier_sigmas noise sigmas from the median fails the whole reading.
+proc ::gorse::trim::Average {what samples settings} {
+    variable outlier_sigmas
+
+    if {[catch {llength $samples} count] || $count == 0} {
+        Fail "$what holds no voltage sample"
+    }
+    set values {}
+    foreach sample $samples {
+        lappend values [Number "$what voltage" $sample]
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        set median [lindex $sorted $middle]
+    } else {
+        set median [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+    }
+    set allowed [expr {$outlier_sigmas * [dict get $settings noise_rms_c] * [dict get $settings gain]}]
+    foreach value [list [lindex $sorted 0] [lindex $sorted end]] {
+        if {abs($value - $median) > $allowed} {
+            Fail [format "%s sample %.6f V lies %.2f mV from the median, beyond %.2f mV of noise" \
+                      $what $value [expr {1e3 * abs($value - $median)}] [expr {1e3 * $allowed}]]
+        }
+    }
+    return [expr {[::tcl::mathop::+ {*}$values] / $count}]
 }
 
 proc ::gorse::trim::Options {arguments} {
@@ -105,6 +144,12 @@ proc ::gorse::trim::Options {arguments} {
         }
         if {$t_grid <= 0 || $t_max <= $t_min} {
             Fail "temperature range $t_min C to $t_max C with step $t_grid is empty"
+        }
+        if {$noise_rms_c < 0 || $noise_add_c <= 0 || $sigmas <= 0} {
+            Fail "noise $noise_rms_c C, allowance $noise_add_c C and $sigmas sigmas must be positive"
+        }
+        if {$second_c <= $first_c} {
+            Fail "second trim temperature $second_c C must lie above the first, $first_c C"
         }
     }
     return $values
@@ -142,8 +187,8 @@ proc ::gorse::trim::solve {first second args} {
     variable min_span_c
 
     set values [Options $args]
-    lassign [Reading "first reading" $first] v1 t1
-    lassign [Reading "second reading" $second] v2 t2
+    lassign [Reading "first reading" $first $values] v1 t1 n1
+    lassign [Reading "second reading" $second $values] v2 t2 n2
     if {abs($t2 - $t1) < $min_span_c} {
         Fail "readings at $t1 C and $t2 C lie closer than $min_span_c C"
     }
@@ -187,7 +232,40 @@ proc ::gorse::trim::solve {first second args} {
     set on_end [expr {$slope in {0 31} || $offset in {0 31}}]
     return [dict create slope $slope offset $offset \
                 peak_error_c $best_error on_end $on_end \
-                line_volts_per_kelvin $a line_intercept_volts $b]
+                line_volts_per_kelvin $a line_intercept_volts $b \
+                samples [list $n1 $n2] \
+                samples_needed [samples_needed {*}$args -first_c [expr {min($t1, $t2)}] -second_c [expr {max($t1, $t2)}]]]
+}
+
+# ------------------------------------------------------------------------------
+# Averaging of each reading
+# ------------------------------------------------------------------------------
+# The trimmed line passes through both readings, so a noise n1 on the first
+# and n2 on the second move the reading at T by n1 (T2 - T) / (T2 - T1) +
+# n2 (T - T1) / (T2 - T1). The gain is largest at an end of the range, 1.99 at
+# -40 C for readings at 25 C and 105 C. Each reading then needs N samples with
+# sigmas * gain * noise / sqrt(N) within the allowance: 80 for 0.15 C rms.
+# The samples must be spread over 1 s or more, so that the flicker noise from
+# 1 Hz up averages as well; slower drift is not noise that .noise bounds.
+
+proc ::gorse::trim::noise_gain {args} {
+    set values [Options $args]
+    dict with values {}
+    set span [expr {$second_c - $first_c}]
+    set peak 0.0
+    foreach temp [list $t_min $t_max] {
+        set spread [expr {hypot(($second_c - $temp) / $span, ($temp - $first_c) / $span)}]
+        set peak [expr {max($peak, $spread)}]
+    }
+    return $peak
+}
+
+proc ::gorse::trim::samples_needed {args} {
+    set values [Options $args]
+    set spread [noise_gain {*}$args]
+    dict with values {}
+    set ratio [expr {$sigmas * $spread * $noise_rms_c / $noise_add_c}]
+    return [expr {max(1, int(ceil($ratio * $ratio - 1e-9)))}]
 }
 
 # ------------------------------------------------------------------------------
