@@ -12,7 +12,7 @@ SIGNOFF_CORES := gorse_probe=7 probe_core=1
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png model crossings lock clean \
-        records plots plots-draw model-records model-sweep model-step model-trim area
+        records records-supply plots plots-supply plots-draw model-records model-sweep model-step model-trim area
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -112,9 +112,10 @@ PLOT_OPTIONS ?=
 
 records: layout model
 	@mkdir -p build/records
-	set -o pipefail; time signoff sim $(RECORDS) supply_rejection loop trim \
+	set -o pipefail; time signoff sim $(RECORDS) loop trim \
 	  --corner $(PLOT_CORNERS) --samples 0 -j $(RECORD_CORES) --out build/records/corners \
 	  2>&1 | tee build/records/corners.log
+	$(MAKE) records-supply
 	set -o pipefail; time signoff sim $(RECORDS) model \
 	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/model \
 	  2>&1 | tee build/records/model.log
@@ -127,6 +128,12 @@ records: layout model
 	set -o pipefail; time signoff sim $(RECORDS) trim \
 	  --corner slow_cold --samples 40 -j $(RECORD_CORES) --out build/records/mismatch_slow_cold \
 	  2>&1 | tee build/records/mismatch_slow_cold.log
+
+records-supply: layout model
+	@mkdir -p build/records
+	set -o pipefail; time signoff sim $(RECORDS) ripple noise \
+	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/supply \
+	  2>&1 | tee build/records/supply.log
 
 model-sweep: model
 	@mkdir -p build/records
@@ -153,6 +160,9 @@ plots-draw: $(PLOT_VENV)/plots.stamp
 
 plots: records
 	$(MAKE) model-records plots-draw
+
+plots-supply: records-supply $(PLOT_VENV)/plots.stamp
+	set -o pipefail; $(PLOT_VENV)/bin/python doc/plots/plots.py --only-supply | tee build/records/supply_tables.txt
 
 area:
 	tclsh doc/area.tcl

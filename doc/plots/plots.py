@@ -35,6 +35,7 @@ EXTRACTED_MARK   = "* probe_core, extracted by Magic"
 
 # one signoff sim output folder per command, since each empties its own
 CORNER_RUN   = "corners"
+SUPPLY_RUN   = "supply"
 STARTUP_RUN  = "startup"
 TT_SAMPLES   = "mismatch_tt"
 COLD_SAMPLES = "mismatch_slow_cold"
@@ -199,12 +200,12 @@ def supply_rejection(records, out):
     figure, axes = new_figure()
     rows_by_corner = {}
     for corner in CORNERS:
-        folder = bench_folder(records, CORNER_RUN, "supply_rejection", corner)
+        folder = bench_folder(records, SUPPLY_RUN, "ripple", corner)
         check_extracted(folder)
-        rows = table(folder / "supply_rejection.txt", 3, 121)
+        rows = table(folder / "ripple_transfer.txt", 2, 121)
         rows_by_corner[corner] = rows
         hertz = [row[0] for row in rows]
-        size = [abs(complex(row[1], row[2])) for row in rows]
+        size = [row[1] for row in rows]
         axes.loglog(hertz, size, color=COLORS[corner], label=f"{corner} ({corner_label(folder, corner)})")
 
     axes.set_xlabel("Ripple frequency (Hz)")
@@ -213,7 +214,7 @@ def supply_rejection(records, out):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     save(figure, out / "supply_rejection.png",
-         caption("supply_rejection", CORNER_RUN, CORNERS, "VOUT / 2 mV/K per volt on VDD"))
+         caption("ripple", SUPPLY_RUN, CORNERS, "|VOUT / VDD| / 2 mV/K"))
 
     print()
     print("Supply rejection, reading change per volt of VDD ripple (C/V, and VOUT/VDD in dB)")
@@ -224,11 +225,69 @@ def supply_rejection(records, out):
             row = next((row for row in rows_by_corner[corner]
                         if abs(row[0] - target) <= 1e-6 * target), None)
             if row is None:
-                fail(f"supply_rejection at {corner} has no point at {target:g} Hz")
-            size = abs(complex(row[1], row[2]))
-            decibels = 20 * math.log10(size * VOLTS_PER_KELVIN)
-            cells.append(f"{size:10.4g} C/V {decibels:6.1f} dB")
+                fail(f"ripple at {corner} has no point at {target:g} Hz")
+            decibels = 20 * math.log10(row[1] * VOLTS_PER_KELVIN)
+            cells.append(f"{row[1]:10.4g} C/V {decibels:6.1f} dB")
         print(f"{hertz_text(target):>10}" + "".join(f"{cell:>22}" for cell in cells))
+
+
+# ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+# The bands are integrated here on the bench's own density points, with the
+# power taken as a power law of frequency between two points, as ngspice
+# does. The 10 MHz band is checked against the bench's own rms_c.
+
+NOISE_BANDS = (1e3, 1e5, 1e7)
+
+
+def band_rms(rows, upper):
+    power = 0.0
+    for (f1, d1), (f2, d2) in zip(rows, rows[1:]):
+        if f2 > upper * (1 + 1e-9):
+            break
+        s1, s2 = d1 * d1, d2 * d2
+        ratio = f2 / f1
+        exponent = math.log(s2 / s1) / math.log(ratio)
+        if abs(exponent + 1) < 1e-9:
+            power += s1 * f1 * math.log(ratio)
+        else:
+            power += s1 * f1 * (ratio ** (exponent + 1) - 1) / (exponent + 1)
+    return math.sqrt(power)
+
+
+def noise(records, out):
+    figure, axes = new_figure()
+    rows_by_corner = {}
+    for corner in CORNERS:
+        folder = bench_folder(records, SUPPLY_RUN, "noise", corner)
+        check_extracted(folder)
+        rows = table(folder / "noise_density.txt", 2, 141)
+        rows_by_corner[corner] = (folder, rows)
+        axes.loglog([row[0] for row in rows], [1e6 * row[1] for row in rows],
+                    color=COLORS[corner], label=f"{corner} ({corner_label(folder, corner)})")
+
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("VOUT noise density (uV/rtHz)")
+    axes.set_title("Output noise at VOUT into 10 pF, untrimmed codes")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "noise.png", caption("noise", SUPPLY_RUN, CORNERS, "density at VOUT"))
+
+    print()
+    print("Output noise, rms in degrees from 1 Hz to each band's upper edge")
+    print(f"{'Band':>12}" + "".join(f"{corner:>12}" for corner in CORNERS))
+    for upper in NOISE_BANDS:
+        cells = []
+        for corner in CORNERS:
+            folder, rows = rows_by_corner[corner]
+            degrees = band_rms(rows, upper) / VOLTS_PER_KELVIN
+            if upper == NOISE_BANDS[-1]:
+                bench = read_figure(folder / "run.log", "rms_c")
+                if abs(degrees - bench) > 0.02 * bench:
+                    fail(f"noise at {corner}: {degrees:.4f} C by the power-law sum, {bench:.4f} C from the bench")
+            cells.append(f"{degrees:10.4f} C")
+        print(f"{'to ' + hertz_text(upper):>12}" + "".join(f"{cell:>12}" for cell in cells))
 
 
 def hertz_text(hertz):
@@ -538,6 +597,8 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from build/records.")
     parser.add_argument("--records", type=Path, default=Path("build/records"))
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    parser.add_argument("--only-supply", action="store_true",
+                        help="draw only the supply rejection and noise curves")
     parser.add_argument("--allow-missing-trim-errors", action="store_true",
                         help="exit 0 while the trim bench writes no trim_errors.txt")
     options = parser.parse_args()
@@ -545,6 +606,9 @@ def main():
 
     try:
         supply_rejection(options.records, options.out)
+        noise(options.records, options.out)
+        if options.only_supply:
+            return 0
         startup(options.records, options.out)
         loop(options.records, options.out)
         mismatch(options.records, options.out)

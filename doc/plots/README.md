@@ -8,7 +8,8 @@ The plots, their benches and the folders under `build/records` that they are dra
 
 | Plot | Bench | Corners | Run folder |
 |---|---|---|---|
-| `supply_rejection.png` | supply_rejection | tt, slow_cold, fast_hot | corners |
+| `supply_rejection.png` | ripple (its AC run) | tt, slow_cold, fast_hot | supply |
+| `noise.png` | noise | tt, slow_cold, fast_hot | supply |
 | `startup.png` | startup_record, 10 us ramp to 1.62 V | tt, slow_cold, fast_hot | startup |
 | `loop_gain.png` | loop | tt, slow_cold, fast_hot | corners |
 | `mismatch.png` | untrimmed and trim, 40 seeds each | tt, slow_cold | mismatch_tt, mismatch_slow_cold |
@@ -22,5 +23,7 @@ Each `signoff sim` call empties its output folder first, so every call has a fol
 `error_after_trim.png` is drawn from the `trim_errors.txt` that the trim bench writes in its nominal run folder at each corner (header `temp_c supply_v error_c`), with the model's error from `build/records/model_sweep.txt` (header `corner temp_c error_c`) as lines where that file exists. While a corner's file is missing, the plot is skipped and named, and the script exits with 1 at the end. `make plots PLOT_OPTIONS=--allow-missing-trim-errors` draws the other plots and exits with 0.
 
 ## 3. Checks
+
+`make plots-supply` runs only the ripple and noise benches (folder `supply`) and draws their two curves with `--only-supply`. The noise table integrates the bench's density points over 1 Hz to 1 kHz, to 100 kHz and to 10 MHz, with the power taken as a power law between points, and stops when the 10 MHz band differs from the bench's own `rms_c` by more than 2 %.
 
 The script stops with an error when a run folder, a figure, a data row or a frequency of the supply table is missing, when a run did not simulate the extracted core, when its phase margin differs from the loop bench's own post step by more than 0.01 deg, or when a PNG exceeds 100 KB.
