@@ -7,7 +7,7 @@ CONFIG  ?= signoff/gorse_probe.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= transfer
 CORNER  ?= tt
-BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd trim gradient
+BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd ripple noise trim gradient
 SIGNOFF_CORES := gorse_probe=7 probe_core=1
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -88,7 +88,7 @@ core: layout
 # ------------------------------------------------------------------------------
 
 CROSSINGS        := ss_cold_lowres,ss_hot,ff_cold,ff_hot_low_supply,ff_highres
-CROSSING_BENCHES := loop span buffer reference startup
+CROSSING_BENCHES := loop span buffer reference startup ripple
 CROSSING_CORES   ?= 6
 
 crossings: layout
