@@ -175,6 +175,10 @@ Offset step spread over corners             0.15 C       step 1.889 mV to 1.892 
                                                          0.02 C on a 5 C correction
 Supply, 1.62 V to 1.98 V                    0.2 C        0.034 C to 0.036 C (reading change after trim)
 Gradient of a nearby power stage            0.05 C       0.029 C for 2 C across the array
+Gradient beyond the array, trim resistors   not budgeted +0.073 C per kelvin on the trim
+against the core's emitter legs                          block's resistors, -0.073 C per kelvin
+                                                         on the legs (review of the built
+                                                         specification, dtemp on the schematic)
 Extraction                                  0.1 C        the core is extracted in every figure
 Worst at the 2-sigma sample                 1.6 C        1.07 C worst of 40 samples at
                                                          slow_cold, 1.62 V, -40 C and 125 C
@@ -212,6 +216,33 @@ degrees Celsius. Readings outside 0.05 V to 2.0 V or -60 C to 175 C are
 refused as tester faults. The procedure has its own unit tests
 (``tests/trim.test``), including a DAC shape at both ends of its allowed
 range.
+
+The VOUT of a reading may also be a list of ADC samples, which the procedure
+averages. Because the trimmed line passes through both readings, noise on
+them is multiplied at the ends of the range, by 1.99 at -40 C and 1.27 at
+125 C for readings at 25 C and 105 C. For the noise to add at most 0.1 C
+after trim at 3 sigma, each reading must average N samples with
+
+::
+
+   N >= (3 x 1.99 x noise_rms / 0.1 C)^2
+
+which is 80 samples for the output noise limit of 0.15 C rms (section 8) and
+166 for the 0.216 C rms that the channel had before its output pole. The
+samples of one reading must be spread over at least 1 s, so that the flicker
+noise from 1 Hz up averages as well. The result reports the count it was
+given (``samples``) and the count needed (``samples_needed``), and
+``::gorse::trim::samples_needed -noise_rms_c X`` gives the count for another
+noise figure. A list that is empty or holds a value that is not a number is
+refused, and so is a list with a sample further than 5 noise sigmas (1.5 mV
+at 0.15 C rms) from the list's median, which marks a tester fault rather
+than noise.
+
+::
+
+   set result [::gorse::trim::solve [list $samples_25c 25.0] [list $samples_105c 105.0]]
+   dict get $result samples          ;# counts given, first and second reading
+   dict get $result samples_needed   ;# 80 at 0.15 C rms
 
 7. Behavioural model
 ====================
@@ -417,9 +448,18 @@ picture is rendered from the built GDS by ``make layout-png``.
 
 The emitter legs sit in the core and the string in the trim block, so the
 trim block must be placed beside the core, away from the power stage's
-gradient. A temperature difference between the two blocks shifts the
-reading by about 0.075 C per kelvin (a hand estimate from the review of the
-plan changes). The two blocks were not simulated at different temperatures.
+gradient. One kelvin on every resistor of the trim block (R1's common half,
+the string, the base and the foot) moves the reading by +0.073 C, and one
+kelvin on the core's emitter legs by -0.073 C (the review of the built
+specification, dtemp on the schematic at tt). A field of 2 C across the
+whole 455 um core would therefore give about 0.10 C with the trim block's
+resistors 300 um from the pnp array, twice the plan's 0.05 C for the
+gradient. Until the other blocks are drawn, the trim block's resistors must
+be placed so that their centroid coincides with the pnp array's. When they
+are drawn, R1's common half, the string, the base and foot resistors and the
+emitter legs form one array about the pnp array's centre, and every matched
+group (resistors, mirror units, the OTA's and the buffer's input pairs, the
+DAC units) is drawn with equal centroids and equal second moments.
 
 The core's own sign-off (``signoff/probe_core.toml``) found no DRC error and
 an LVS match (313 devices, 8 pins), with 1797 fF of wiring capacitance, in
