@@ -9,9 +9,10 @@ source [file join $root benches pipe.tcl]
 source [file join $root model channels.tcl]
 namespace import ::gorse::pipe::*
 
-::gorse::pipe::require model SIGNOFF_VDD
-set work       $::env(SIGNOFF_DIR)
-set corner_vdd $::env(SIGNOFF_VDD)
+::gorse::pipe::require model {SIGNOFF_VDD SIGNOFF_TEMP}
+set work        $::env(SIGNOFF_DIR)
+set corner_vdd  $::env(SIGNOFF_VDD)
+set corner_temp $::env(SIGNOFF_TEMP)
 
 set kelvin   273.15
 set t_ref    298.15
@@ -27,6 +28,20 @@ set vdd_ref  1.8
 set step_code   20
 set comparisons {{10 26} {23 5}}
 
+# One point for each comparison pair at a temperature and a supply that the
+# fit never sees, because every whole-channel point costs 15 s to 30 s.
+set beyond_supply 1.8
+set beyond_temps  {0 70}
+
+# Supply transfer: 20 points a decade from 1 Hz puts 1 kHz, 100 kHz and 1 MHz
+# at rows 60, 100 and 120. The fit runs a decade past the compared band so
+# that the sections do not turn up just above it.
+set transfer_analysis "ac dec 20 1 10meg"
+set transfer_rows     141
+set transfer_marks    {1khz 60 100khz 100 1mhz 120}
+set section_count     4
+set fit_tolerance     0.01
+
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
@@ -36,14 +51,22 @@ deck $deck "gorse-probe model extraction"
 start $deck
 set probes {v(vout) v(xdut.db) v(xdut.e)}
 
+proc seconds {start} {
+    format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]
+}
+
+# supply transfer at the corner, codes 16, which also checks the core
+set start [clock milliseconds]
 pins $corner_vdd 16 16
-core_alive
+set transfer [supply_transfer 16 16 $transfer_analysis $transfer_rows]
+puts "channel supply transfer at $corner_vdd V: $transfer_rows points in [seconds $start] s"
 
 # Readings at the three temperatures, one supply and one code pair. The
 # temperatures are not evenly spaced, so the ends and the middle are two runs.
 proc readings {supply slope offset} {
     global probes temps
     lassign $temps cold room hot
+    set start [clock milliseconds]
     pins $supply $slope $offset
     set ends [sweep "dc temp $cold $hot [expr {$hot - $cold}]" $probes 2]
     set middle [sweep "dc temp $room $room 1" $probes 1]
@@ -56,17 +79,21 @@ proc readings {supply slope offset} {
         }
         lappend values [lindex $row 1]
     }
-    puts "channel codes $slope $offset at $supply V: [join [lmap temp $temps value $values {format {%.0f C %.6f V} $temp $value}] {, }]"
+    puts "channel codes $slope $offset at $supply V: [join [lmap temp $temps value $values {format {%.0f C %.6f V} $temp $value}] {, }] ([seconds $start] s)"
     return $values
 }
 
 # One reading at one temperature.
 proc reading {supply slope offset temp} {
     global probes
+    set start [clock milliseconds]
     pins $supply $slope $offset
     set data [sweep "dc temp $temp $temp 1" $probes 1]
     core_rows $data 2 "at $temp C, codes $slope and $offset"
-    puts "channel codes $slope $offset at $supply V: [format {%.0f C %.6f V} $temp [lindex $data 0 1]]"
+    if {abs([lindex $data 0 0] - $temp) > 1e-6} {
+        fail "sweep row at [lindex $data 0 0] C, not $temp C"
+    }
+    puts "channel codes $slope $offset at $supply V: [format {%.0f C %.6f V} $temp [lindex $data 0 1]] ([seconds $start] s)"
     return [lindex $data 0 1]
 }
 
@@ -89,6 +116,11 @@ foreach pair $comparisons {
     foreach supply $supplies {
         set channel($pair,$supply) [readings $supply {*}$pair]
     }
+}
+
+# channel beyond the fit, one point for each pair
+foreach pair $comparisons temp $beyond_temps {
+    set beyond($pair) [reading $beyond_supply {*}$pair $temp]
 }
 finish
 
@@ -143,16 +175,32 @@ set parameters [list \
     offset_step      $offset_step \
     dac_shape        $dac_shape]
 
+# Supply transfer sections. Sections that the fit does not need keep their
+# zero gains.
+set fit [::gorse::channels::fit_supply $transfer $section_count $fit_tolerance]
+set index 1
+foreach section [dict get $fit sections] {
+    foreach name {frequency damping first second} {
+        lappend parameters ripple_${name}_$index [dict get $section $name]
+    }
+    incr index
+}
+puts [format "supply transfer fit: order %d, rms relative error %.4f" \
+    [dict get $fit order] [dict get $fit error]]
+
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
-# Each comparison pair is one model channel at the extracted parameters.
+# Each comparison pair is one model channel at the extracted parameters, and
+# one more at codes 16 gives the supply transfer at the corner.
 
 set channels {}
 foreach pair $comparisons {
     lassign $pair slope offset
     lappend channels [dict create parameters $parameters slope $slope offset $offset]
 }
+lappend channels [dict create parameters $parameters slope 16 offset 16]
+set untrimmed_channel [expr {[llength $channels] - 1}]
 set vectors {}
 for {set index 0} {$index < [llength $comparisons]} {incr index} {
     lappend vectors v(vout_$index)
@@ -166,6 +214,15 @@ foreach supply $supplies {
         "dc temp $room $room 1" \
         "wrdata [file join $work model_room_$supply.txt] [join $vectors]"
 }
+lassign $beyond_temps first_temp second_temp
+lappend control "alter vdd dc = $beyond_supply" \
+    "dc temp $first_temp $second_temp [expr {$second_temp - $first_temp}]" \
+    "wrdata [file join $work model_beyond.txt] [join $vectors]"
+lappend control "alter vdd dc = $corner_vdd" "alter vdd ac = 1" "option temp = $corner_temp" \
+    $transfer_analysis \
+    "let transfer_real = real(v(vout_$untrimmed_channel) / v(vdd))" \
+    "let transfer_imaginary = imag(v(vout_$untrimmed_channel) / v(vdd))" \
+    "wrdata [file join $work model_transfer.txt] transfer_real transfer_imaginary"
 if {[catch {::gorse::channels::run [file join $work model.sp] $channels $control} output]} {
     fail $output
 }
@@ -204,7 +261,36 @@ foreach supply $supplies {
     }
 }
 
+set rows [model_rows [file join $work model_beyond.txt] 2]
+foreach pair $comparisons temp $beyond_temps {
+    set row [lsearch -inline -exact -real -index 0 $rows $temp]
+    if {$row eq {}} {
+        fail "no model row at $temp C"
+    }
+    set model [lindex $row [expr {[lsearch -exact $comparisons $pair] + 1}]]
+    set transistors $beyond($pair)
+    set difference [expr {($model - $transistors) / $gain}]
+    puts [format "compare %6.1f C  %.2f V  codes %2d %2d  channel %.6f V  model %.6f V  %+.4f C  (beyond the fit)" \
+        $temp $beyond_supply {*}$pair $transistors $model $difference]
+    set worst [expr {max($worst, abs($difference))}]
+}
+
+# supply transfer of the channel and of the model, in C per volt
+if {[catch {::gorse::wrdata::table [file join $work model_transfer.txt] 3 $transfer_rows} model_transfer]} {
+    fail $model_transfer
+}
+set ripple {}
+foreach {mark row} $transfer_marks {
+    foreach source {channel model} table [list $transfer $model_transfer] {
+        lassign [lindex $table $row] frequency real imaginary
+        lappend ripple ripple_${mark}_${source}_c_per_v [expr {hypot($real, $imaginary) / $gain}]
+    }
+}
+
 foreach {name value} $parameters {
     puts "$name = [format %.6g $value]"
+}
+foreach {name value} $ripple {
+    puts "$name = [format %.4g $value]"
 }
 puts "error_c = [format %.4f $worst]"

@@ -7,7 +7,8 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval ::gorse::pipe {
-    namespace export require deck start send sweep pins finish fail core_alive core_rows
+    namespace export require deck start send sweep pins finish fail core_alive core_rows \
+        supply_transfer
 
     variable root  [file dirname [file dirname [file normalize [info script]]]]
     variable spice {}
@@ -131,8 +132,13 @@ proc ::gorse::pipe::pins {supply slope offset} {
 
 # Checks the core at the operating point of the present pins.
 proc ::gorse::pipe::core_alive {} {
-    variable core_floor
     send "op"
+    core_printed
+}
+
+# Checks the core in the operating point plot that is current.
+proc ::gorse::pipe::core_printed {} {
+    variable core_floor
     set printed [send "print v(xdut.db) - v(xdut.e)"]
     set line [lsearch -inline -regexp $printed {^v\(xdut\.db\) - v\(xdut\.e\) = }]
     if {![regexp {=\s*(\S+)$} $line -> core] || ![string is double -strict $core]} {
@@ -152,6 +158,44 @@ proc ::gorse::pipe::core_rows {data column what} {
             fail "core current missing $what ([format %.4f $core] V across half of R1)"
         }
     }
+}
+
+# ------------------------------------------------------------------------------
+# Supply transfer
+# ------------------------------------------------------------------------------
+# VDD to VOUT at the present pins, as rows of frequency, real and imaginary
+# part. The high code pins carry the same AC as the supply, since their logic
+# shares it. The AC run's own operating point is kept, so its core current is
+# checked without a second operating point.
+
+proc ::gorse::pipe::supply_transfer {slope offset analysis rows} {
+    set sources vsupply
+    foreach {pins code} [list slope $slope offset $offset] {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            if {($code >> $bit) & 1} {
+                lappend sources v$pins$bit
+            }
+        }
+    }
+    foreach source $sources {
+        send "alter $source ac = 1"
+    }
+    send "option keepopinfo"
+    set file [file join $::env(SIGNOFF_DIR) transfer.txt]
+    file delete $file
+    send $analysis
+    send "let transfer_real = real(v(vout) / v(vdd))"
+    send "let transfer_imaginary = imag(v(vout) / v(vdd))"
+    send "wrdata $file transfer_real transfer_imaginary"
+    send "setplot previous"
+    core_printed
+    foreach source $sources {
+        send "alter $source ac = 0"
+    }
+    if {[catch {::gorse::wrdata::table $file 3 $rows} data]} {
+        fail "'$analysis': $data"
+    }
+    return $data
 }
 
 package provide gorse::pipe 1.0

@@ -5,7 +5,7 @@
 
 .option num_threads=1
 
-vdd      vdd     0 1.8
+vdd      vdd     0 1.8 ac 1
 vslope0  slope0  0 0
 vslope1  slope1  0 0
 vslope2  slope2  0 0
@@ -22,7 +22,7 @@ iheat 0 heat pwl(0 0 1m 0 1.001m {power})
 
 nchannel vdd 0 vout slope0 slope1 slope2 slope3 slope4
 +        offset0 offset1 offset2 offset3 offset4 heat channel
-.model channel gorse_probe_model r_th=25 c_th=0.2m
+.model channel gorse_probe_model
 cload vout 0 10p
 
 .param power=1
@@ -39,5 +39,10 @@ echo "@@ at_tau $&at_tau"
 echo "@@ reading_rise $&reading_rise"
 let start = v(vout)[0]
 echo "@@ start $&start"
+
+* supply transfer at 100 kHz
+ac lin 1 100k 100k
+let ripple = abs(v(vout) / v(vdd))
+echo "@@ ripple $&ripple"
 .endc
 .end
