@@ -61,6 +61,18 @@ xsi  PB  S   VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=1  ad=0.29 as=0.29 pd=2
 xpc  PC  PC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58   $ narrow, strong inversion
 xpcn PC  NB  VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 x I_B
 
+* PB decoupling, 20 pF to VDD
+* Without it the beta multiplier's own noise on PB reaches VOUT through the
+* buffer's output source and nearly doubles the buffer's output noise. Tied to
+* VDD, the line also follows supply ripple above a few kHz, where the buffer's
+* loop no longer corrects its output source.
+xcpb1 VDD PB  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ MOS capacitor, 3.4 pF
+xcpb2 VDD PB  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xcpb3 VDD PB  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xcpb4 VDD PB  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xcpb5 VDD PB  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xcpb6 VDD PB  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
+
 * wire load estimates
 cpb  PB  VSS 20f   $ estimate, line to every block
 cnb  NB  VSS 20f   $ estimate, line to every block

@@ -18,14 +18,12 @@ xamp  IN   OUT  OUT  NB   PB   VDD  VSS  probe_buffer_amp
 xmt   TAIL PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 x I_B, GBW set with Cc
 
 * input pair, ABBA
-* The n-well is tied to VDD, not to TAIL. A well on TAIL puts the pair's gate
-* capacitance between TAIL and IN, and with the tap tree's 0.33 MOhm at IN that
-* costs 10 degrees of margin. The top of the input range still has 0.25 V
-* across the tail at 1.62 V and 125 C.
-xm1a  N1   INN  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
-xm2a  N2   INP  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
-xm2b  N2   INP  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
-xm1b  N1   INN  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+* The n-well is tied to TAIL. On VDD, the pair's large gate-to-well
+* capacitance coupled supply ripple into the tap path.
+xm1a  N1   INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+xm2a  N2   INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+xm2b  N2   INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+xm1b  N1   INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
 
 * load mirror
 xm3   N1   N1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=4   l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ long L for offset, W for pair VSD at ff
@@ -64,8 +62,33 @@ xcc2  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xcc3  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xcc4  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
+* input filter, 18 x 3.2 pF
+* With the tap tree's 60 kOhm to 75 kOhm this sets the channel's output pole
+* near 40 kHz at tt. It limits the noise that one ADC sample carries, and it
+* holds the input quiet at the buffer's crossover. Each m3_2 unit is stacked
+* over an m3_1 unit and shares its metal4 plate on INP, so the m3_1 bottom
+* plates are on VSS and the m3_2 bottom plates on INP.
+xcf1  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ 58 pF in all
+xcf2  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf3  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf4  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf5  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf6  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf7  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf8  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf9  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf10 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+xcf11 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+xcf12 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+xcf13 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+xcf14 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+xcf15 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+xcf16 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+xcf17 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+xcf18 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+
 * wire loads (estimate)
-cw1   TAIL VSS  5f    $ estimate
+cw1   TAIL VSS  300f  $ estimate, with the pair's n-well
 cw2   N1   VSS  3f    $ estimate
 cw3   N2   VSS  5f    $ estimate
 cw4   NZ   VSS  3f    $ estimate

@@ -20,16 +20,16 @@ xr8 T B VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 xr9 T B VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 .ends probe_trim_step
 
-* transmission gate, nfet gate N and pfet gate P
-.subckt probe_trim_tg A B N P VDD VSS
-xn A N B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W=1 holds the worst path near 0.11 MOhm at ss, 125 C
-xp A P B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal to the nfet, taps sit mid-rail
+* transmission gate, nfet gate N and pfet gate P, pfet well on WELL
+.subckt probe_trim_tg A B N P WELL VSS
+xn A N B VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W=1 holds the worst path near 0.11 MOhm at ss, 125 C
+xp A P B WELL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal to the nfet, taps sit mid-rail
 .ends probe_trim_tg
 
 * two-way tap selector, I1 passes when S is high
-.subckt probe_trim_mux I0 I1 O S SB VDD VSS
-xg0 I0 O SB S  VDD VSS probe_trim_tg
-xg1 I1 O S  SB VDD VSS probe_trim_tg
+.subckt probe_trim_mux I0 I1 O S SB WELL VSS
+xg0 I0 O SB S  WELL VSS probe_trim_tg
+xg1 I1 O S  SB WELL VSS probe_trim_tg
 .ends probe_trim_mux
 
 * code inverter
@@ -141,41 +141,44 @@ xio3 OFFSET3 OFFSET3_B VDD VSS probe_trim_inv
 xio4 OFFSET4 OFFSET4_B VDD VSS probe_trim_inv
 
 * tap tree, SLOPE0 first
-xm0_0  t0     t1     l1_0   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_1  t2     t3     l1_1   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_2  t4     t5     l1_2   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_3  t6     t7     l1_3   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_4  t8     t9     l1_4   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_5  t10    t11    l1_5   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_6  t12    t13    l1_6   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_7  t14    t15    l1_7   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_8  t16    t17    l1_8   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_9  t18    t19    l1_9   SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_10 t20    t21    l1_10  SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_11 t22    t23    l1_11  SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_12 t24    t25    l1_12  SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_13 t26    t27    l1_13  SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_14 t28    t29    l1_14  SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
-xm0_15 t30    DO     l1_15  SLOPE0 SLOPE0_B VDD VSS probe_trim_mux
+* The pfet wells sit on DO, the top of the string, which is above every tap
+* and does not follow the supply. On VDD they coupled supply ripple into the
+* tap path through their junctions.
+xm0_0  t0     t1     l1_0   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_1  t2     t3     l1_1   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_2  t4     t5     l1_2   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_3  t6     t7     l1_3   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_4  t8     t9     l1_4   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_5  t10    t11    l1_5   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_6  t12    t13    l1_6   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_7  t14    t15    l1_7   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_8  t16    t17    l1_8   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_9  t18    t19    l1_9   SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_10 t20    t21    l1_10  SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_11 t22    t23    l1_11  SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_12 t24    t25    l1_12  SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_13 t26    t27    l1_13  SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_14 t28    t29    l1_14  SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
+xm0_15 t30    DO     l1_15  SLOPE0 SLOPE0_B DO  VSS probe_trim_mux
 
-xm1_0  l1_0   l1_1   l2_0   SLOPE1 SLOPE1_B VDD VSS probe_trim_mux
-xm1_1  l1_2   l1_3   l2_1   SLOPE1 SLOPE1_B VDD VSS probe_trim_mux
-xm1_2  l1_4   l1_5   l2_2   SLOPE1 SLOPE1_B VDD VSS probe_trim_mux
-xm1_3  l1_6   l1_7   l2_3   SLOPE1 SLOPE1_B VDD VSS probe_trim_mux
-xm1_4  l1_8   l1_9   l2_4   SLOPE1 SLOPE1_B VDD VSS probe_trim_mux
-xm1_5  l1_10  l1_11  l2_5   SLOPE1 SLOPE1_B VDD VSS probe_trim_mux
-xm1_6  l1_12  l1_13  l2_6   SLOPE1 SLOPE1_B VDD VSS probe_trim_mux
-xm1_7  l1_14  l1_15  l2_7   SLOPE1 SLOPE1_B VDD VSS probe_trim_mux
+xm1_0  l1_0   l1_1   l2_0   SLOPE1 SLOPE1_B DO  VSS probe_trim_mux
+xm1_1  l1_2   l1_3   l2_1   SLOPE1 SLOPE1_B DO  VSS probe_trim_mux
+xm1_2  l1_4   l1_5   l2_2   SLOPE1 SLOPE1_B DO  VSS probe_trim_mux
+xm1_3  l1_6   l1_7   l2_3   SLOPE1 SLOPE1_B DO  VSS probe_trim_mux
+xm1_4  l1_8   l1_9   l2_4   SLOPE1 SLOPE1_B DO  VSS probe_trim_mux
+xm1_5  l1_10  l1_11  l2_5   SLOPE1 SLOPE1_B DO  VSS probe_trim_mux
+xm1_6  l1_12  l1_13  l2_6   SLOPE1 SLOPE1_B DO  VSS probe_trim_mux
+xm1_7  l1_14  l1_15  l2_7   SLOPE1 SLOPE1_B DO  VSS probe_trim_mux
 
-xm2_0  l2_0   l2_1   l3_0   SLOPE2 SLOPE2_B VDD VSS probe_trim_mux
-xm2_1  l2_2   l2_3   l3_1   SLOPE2 SLOPE2_B VDD VSS probe_trim_mux
-xm2_2  l2_4   l2_5   l3_2   SLOPE2 SLOPE2_B VDD VSS probe_trim_mux
-xm2_3  l2_6   l2_7   l3_3   SLOPE2 SLOPE2_B VDD VSS probe_trim_mux
+xm2_0  l2_0   l2_1   l3_0   SLOPE2 SLOPE2_B DO  VSS probe_trim_mux
+xm2_1  l2_2   l2_3   l3_1   SLOPE2 SLOPE2_B DO  VSS probe_trim_mux
+xm2_2  l2_4   l2_5   l3_2   SLOPE2 SLOPE2_B DO  VSS probe_trim_mux
+xm2_3  l2_6   l2_7   l3_3   SLOPE2 SLOPE2_B DO  VSS probe_trim_mux
 
-xm3_0  l3_0   l3_1   l4_0   SLOPE3 SLOPE3_B VDD VSS probe_trim_mux
-xm3_1  l3_2   l3_3   l4_1   SLOPE3 SLOPE3_B VDD VSS probe_trim_mux
+xm3_0  l3_0   l3_1   l4_0   SLOPE3 SLOPE3_B DO  VSS probe_trim_mux
+xm3_1  l3_2   l3_3   l4_1   SLOPE3 SLOPE3_B DO  VSS probe_trim_mux
 
-xm4_0  l4_0   l4_1   TAP    SLOPE4 SLOPE4_B VDD VSS probe_trim_mux
+xm4_0  l4_0   l4_1   TAP    SLOPE4 SLOPE4_B DO  VSS probe_trim_mux
 
 * ------------------------------------------------------------------------------
 * PTAT reference
@@ -308,6 +311,7 @@ xnk15 FOOT SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 * wire load estimates
 cpz   PZ   VSS 50f
 cvg   VG   VSS 20f
+cdo   DO   VSS 100f  $ estimate, with the tap tree's n-wells
 cpt   PT   VSS 20f
 cfoot FOOT VSS 20f
 csd   SD   VSS 10f
