@@ -26,7 +26,7 @@ end
 
 let tail_vsd = v(vdd) - v(xdut.xota.t)
 let pair_vsd = min(v(xdut.xota.t) - v(xdut.xota.d1), v(xdut.xota.t) - v(xdut.xota.d2))
-let cascode_vds = v(xdut.vg) - v(xdut.xota.y)
+let cascode_vds = min(v(xdut.xota.s2) - v(xdut.xota.x2), v(xdut.xota.x2) - v(xdut.xota.d2))
 let tail_copy_margin = v(xdut.xota.tbm) - @m.xdut.xota.xtn.msky130_fd_pr__nfet_01v8[vdsat]
 echo "tail_vsd_v = $&tail_vsd"
 echo "pair_vsd_v = $&pair_vsd"

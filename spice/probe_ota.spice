@@ -9,16 +9,14 @@
 * ------------------------------------------------------------------------------
 * The tail runs from its own wide diode rather than from PB, because a W=2 L=4
 * copy needs about 0.3 V to saturate and the tail gets only 0.2 V at slow_cold.
-* xtn is cascoded so that the tail follows I_B as xop does. Without the
-* cascode its drain moved with VDD, and the tail rose 2 % more than xop from
-* 1.62 V to 1.98 V.
+* xtn is cascoded so that the tail follows I_B as the folding sinks do.
 xtn  TBM NB  VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=4             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 x I_B
 xtnc TB  CB  TBM VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=1             ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide lvt on a regular-VT gate line, keeps xtn saturated at fast_hot
 xtd  TB  TB  VDD VDD sky130_fd_pr__pfet_01v8     w=40  l=4  nf=2       ad=5.8  as=11.6 pd=40.58 ps=81.16  $ weak inversion, low VSD_sat
 xt   T   TB  VDD VDD sky130_fd_pr__pfet_01v8     w=80  l=4  nf=4       ad=11.6 as=17.4 pd=81.16 ps=121.7  $ 2 x diode, 2 x I_B; L=4 for CMRR
 
 * ------------------------------------------------------------------------------
-* Input pair and load
+* Input pair
 * ------------------------------------------------------------------------------
 * n-well on the common source T
 * Each side is twenty separate W=30 fingers, because one device with nf
@@ -64,40 +62,74 @@ xp2q D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=6
 xp2r D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
 xp2s D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
 xp2t D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
-xn1a D1  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58  $ lvt and wide, low VGS keeps pair VSD at fast_hot
-xn1b D1  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
-xn1c D1  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
-xn1d D1  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
-xn2a D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
-xn2b D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
-xn2c D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
-xn2d D2  D1  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15  l=6  ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* ------------------------------------------------------------------------------
+* Folded first stage
+* ------------------------------------------------------------------------------
+* Every sink takes 2 x I_B, the pair's half and one I_B for its cascode leg.
+* The sinks run long, which keeps their gm near 0.85 of the pair's and their
+* mismatch low. Their 14 pF of gate sits on a local line NF rather than on
+* NB, where it slowed the bias start-up by 12 us at slow_cold.
+xf1a D1  NF  F1  VSS sky130_fd_pr__nfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ two in series make W/L 0.5, 800 um^2 a sink
+xf1b F1  NF  VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xf2a D2  NF  F2  VSS sky130_fd_pr__nfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xf2b F2  NF  VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xnfp NF  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=8   l=4             ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 x I_B charges NF in about 2 us
+xnfd NF  NF  VSS VSS sky130_fd_pr__nfet_01v8     w=4   l=4             ad=1.16 as=1.16 pd=8.58  ps=8.58   $ NB density, so the sinks copy 2 x I_B
+
+* fold cascodes
+xc1  X1  CB  D1  VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=1  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as xtnc, holds the pair drains one lvt VGS under CB
+xc2  X2  CB  D2  VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Low-voltage cascode mirror on VDD. Its output X2 is referred to VDD at every
+* frequency, which is what lets the second stage hold VG to VDD.
+xl1a S1  X1  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=4  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ weak inversion, 320 um^2 a side
+xl1b S1  X1  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=4  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xl1c S1  X1  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=4  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xl1d S1  X1  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=4  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xl2a S2  X1  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=4  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xl2b S2  X1  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=4  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xl2c S2  X1  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=4  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xl2d S2  X1  VDD VDD sky130_fd_pr__pfet_01v8     w=20  l=4  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xlc1 X1  CP  S1  VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion, low VSG
+xlc2 X2  CP  S2  VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* CP is a scaled copy of the output device, so X2 sits near CP and the
+* cascode xlc2 keeps one lvt VSG across it at every corner.
+xcp  CP  CP  VDD VDD sky130_fd_pr__pfet_01v8     w=5   l=0.5           ad=1.45 as=1.45 pd=10.58 ps=10.58  $ output device density at 1 x I_B
+xcpn CP  NB  VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=4             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 x I_B
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* xo sets D2 and with it the balance of the first stage. At fast_hot the pair
-* has only 0.3 V, where its output conductance changes steeply with VSD, so a
-* common-mode step turns any D2 - D1 into a differential current.
-*
-* xo is cascoded because VG follows VDD. Uncascoded, its drain moved by 0.36 V
-* over the supply range and its output conductance moved the input by 30 uV,
-* about 0.17 C of reading at -40 C. Y sits at 0.16 V to 0.25 V. VG is lowest
-* at ss, -40 C, 1.62 V with low resistors (0.33 V), which leaves the cascode
-* 0.15 V, still 0.12 V above its saturation voltage.
-xo   Y   D2  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=354.75 l=4 nf=33    ad=53.0 as=53.0 pd=375.4 ps=375.4 $ 33 fingers put D2 within 1 mV of D1 at fast_hot with the drain at Y
-xoc  OUT CB  Y   VSS sky130_fd_pr__nfet_01v8     w=200 l=1  nf=10      ad=29.0 as=34.8 pd=202.9 ps=243.5 $ weak inversion, saturated with 0.1 V
-xop  OUT PB  VDD VDD sky130_fd_pr__pfet_01v8     w=16  l=4  nf=8       ad=2.32 as=2.9  pd=18.32 ps=22.9   $ 8 x I_B
+* The gain device is a pfet on VDD with the Miller capacitor across it, so
+* above the core loop's crossover VG is held to VDD through 1 / gm of xo.
+* Every current that VG takes from VSS reaches the mirror units above that
+* crossover, so the sink is cascoded.
+xo   OUT X2  VDD VDD sky130_fd_pr__pfet_01v8     w=120 l=0.5 nf=12     ad=17.4 as=20.3 pd=123.5 ps=144.1  $ 23 uA and 0.39 mS at tt, 2.5 kOhm to VDD
+xonc OUT CB  YO  VSS sky130_fd_pr__nfet_01v8     w=48  l=1  nf=4       ad=6.96 as=10.4 pd=49.16 ps=73.74  $ weak inversion, 0.21 V above saturation with VG at 0.35 V at slow_cold
+xon  YO  NO  VSS VSS sky130_fd_pr__nfet_01v8     w=48  l=1  nf=4       ad=6.96 as=10.4 pd=49.16 ps=73.74  $ 24 x the NO diode, YO near 0.1 V
 
-* cascode gate line
-* CB is kept off NB so that VG does not couple into every NB copy through the
-* cascode's gate.
+* Output sink gate line
+* NO is kept off NB so that VG does not couple into every NB copy. I_B rises
+* by several percent per volt of VDD, and the sink passes that to VG above
+* the loop's crossover, so NO carries 20 pF to VSS. A slower filter left the
+* sink unbiased when the loop first needed it during start-up.
+xnop NP  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=4             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1 x I_B
+xnopc NO CP  NP  VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1             ad=4.64 as=4.64 pd=32.58 ps=32.58  $ holds xnop's VSD as VDD moves
+xnod NO  NO  VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=1             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ xon density
+xcf  NO  VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                                        $ about 20 pF, pole near 150 kHz, charged within the supply ramp
+
+* Cascode gate line
+* CB is kept off NB so that the cascodes' drains do not couple into every NB
+* copy through their gates.
 xcbp CB  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=4             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1 x I_B
 xcbn CB  CB  VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=4             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ equal to the NB diode, so CB sits at NB
+xccb CB  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                                          $ about 5 pF, holds the cascode gates near 1 MHz, where NB moves by 36 mV/V
 
 * Miller capacitor with a series resistor of six units, which moves the zero
-* into the left half-plane near 2.5 MHz for phase lead at the loop crossover.
-xcc  D2  CZ  sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                          $ about 9.8 pF, crossover near 180 kHz below the A and B poles of the wide pair
+* into the left half-plane for phase lead at the loop crossover.
+xcc  X2  CZ  sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                          $ about 9.8 pF, crossover near 180 kHz below the A and B poles of the wide pair
 xrz1 CZ  RZ1 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 xrz2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 xrz3 RZ2 RZ3 VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
@@ -113,14 +145,15 @@ xrz6 RZ5 OUT VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 * from node A in operation.
 xsp  X   PB  VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=16            ad=0.58 as=0.58 pd=4.58  ps=4.58   $ about I_B / 4, weak pull-up
 xss  X   INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=1             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ lvt, trips well below A = 0.52 V
-xsd  OUT X   VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=1             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ overrides xop when X is high
+xsd  OUT X   VSS VSS sky130_fd_pr__nfet_01v8     w=4   l=1             ad=1.16 as=1.16 pd=8.58  ps=8.58   $ overrides xo when X is high
 
 * wire load estimates
 cd1  D1  VSS 5f    $ estimate
 cd2  D2  VSS 5f    $ estimate
 ct   T   VSS 10f   $ estimate, common source of the wide pair
 cout OUT VSS 20f   $ estimate
-cy   Y   VSS 5f    $ estimate
+cx1  X1  VSS 5f    $ estimate
+cx2  X2  VSS 5f    $ estimate
 ccb  CB  VSS 5f    $ estimate
 
 .ends probe_ota
