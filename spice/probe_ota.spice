@@ -67,9 +67,9 @@ xp2t D2  INP T   T   sky130_fd_pr__pfet_01v8_lvt w=30  l=5  ad=8.7  as=8.7  pd=6
 * Folded first stage
 * ------------------------------------------------------------------------------
 * Every sink takes 2 x I_B, the pair's half and one I_B for its cascode leg.
-* The sinks run long, which keeps their gm near 0.85 of the pair's and their
-* mismatch low. Their 14 pF of gate sits on a local line NF rather than on
-* NB, where it slowed the bias start-up by 12 us at slow_cold.
+* The sinks run long, 800 um^2 each, to keep their mismatch low. Their 14 pF
+* of gate sits on a local line NF rather than on NB, where it slowed the bias
+* start-up by about 12 us at slow_cold.
 xf1a D1  NF  F1  VSS sky130_fd_pr__nfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ two in series make W/L 0.5, 800 um^2 a sink
 xf1b F1  NF  VSS VSS sky130_fd_pr__nfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
 xf2a D2  NF  F2  VSS sky130_fd_pr__nfet_01v8     w=20  l=20 ad=5.8  as=5.8  pd=40.58 ps=40.58
@@ -118,7 +118,7 @@ xon  YO  NO  VSS VSS sky130_fd_pr__nfet_01v8     w=48  l=1  nf=4       ad=6.96 a
 xnop NP  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=4             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1 x I_B
 xnopc NO CP  NP  VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1             ad=4.64 as=4.64 pd=32.58 ps=32.58  $ holds xnop's VSD as VDD moves
 xnod NO  NO  VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=1             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ xon density
-xcf  NO  VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                                        $ about 20 pF, pole near 150 kHz, charged within the supply ramp
+xcf  NO  VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                                        $ about 20 pF, a pole in the low hundreds of kHz, charged within the supply ramp
 
 * Cascode gate line
 * CB is kept off NB so that the cascodes' drains do not couple into every NB
