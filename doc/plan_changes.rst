@@ -121,3 +121,51 @@ tt (1.8 V, 25 C) unless a corner is named.
        second moments along both axes (finding V4). Dummies at the row ends
        give every active unit the same neighbours, which a ring would not
        improve.
+   * - P11
+     - Plan section 8: VG follows VDD above the core loop's crossover through
+       a VDD-referenced Miller second stage in the OTA, with 10 uA to 20 uA
+       more in its output stage.
+     - The pfet_01v8_lvt pair and its tail are unchanged. The pair folds into
+       two long nfet sinks (two W=20 L=20 in series, 2 x I_B each, on a local
+       gate line NF), through lvt nfet cascodes on CB, into a low-voltage
+       cascode pfet mirror on VDD (four W=20 L=4 a side, lvt cascodes on a
+       line CP). The second stage is a pfet xo (W=120 L=0.5) with its source
+       on VDD, driven from the mirror's output X2, with the 9.8 pF Miller
+       capacitor and six-unit zero resistor from X2 to VG. Its sink is a
+       cascoded nfet (W=48 L=1 over W=48 L=1) on a line NO with 20 pF to
+       VSS. CB carries 5 pF. The OTA draws about 23 uA more, and the channel
+       68.8 uA at tt.
+     - With the gain device on VDD and the Miller capacitor across it, VG is
+       held to VDD through 1 / gm of xo above the crossover, and the first
+       stage's output is itself referred to VDD, so VG tracks VDD at every
+       frequency. The channel's worst ripple transfer fell from 1995 C/V to
+       1.7 C/V at tt with P12 to P14. The NO filter keeps the supply term of
+       I_B out of the sink, and NF keeps the sinks' 14 pF of gate off NB,
+       where it slowed the start-up at slow_cold.
+   * - P12
+     - Plan section 8: the buffer's input pair has its n-well on its common
+       source, and the noise bandwidth is set by a single output pole near
+       30 kHz.
+     - The buffer pair's n-well is on TAIL. The output pole is a 58 pF MIM
+       filter (nine m3_1 units with nine m3_2 units stacked over them) from
+       the buffer's input to VSS, which with the tap tree's 57 kOhm to 73 kOhm
+       sets a pole near 40 kHz at tt. No resistor is in series with the
+       10 pF ADC load.
+     - The tap tree is already the source resistance that a filter needs, so
+       the pole costs no current, and it also filters what the core and the
+       tree inject above 40 kHz. 40 kHz instead of 30 kHz keeps the 10 us
+       ramp's settling at 40.7 us at slow_cold, and the noise is 0.11 C to
+       0.13 C rms against the 0.15 C row.
+   * - P13
+     - Not in the plan.
+     - PB carries about 20 pF to VDD: six pfet_01v8 W=20 L=20 MOS capacitors
+       with the gate on PB in probe_bias.
+     - The beta multiplier's own noise on PB reached VOUT through the
+       buffer's current sources, about 125 uV of the buffer's 162 uV at tt,
+       and PB must follow VDD ripple above a few kHz.
+   * - P14
+     - Not in the plan.
+     - The tap tree's pfet wells are on DO, the top of the string, instead of
+       VDD.
+     - DO lies above every tap and does not follow the supply. On VDD the 62
+       wells coupled ripple into the tap path through their junctions.
