@@ -198,6 +198,39 @@ schematic at the corner named, or from the extracted core where a note says so.
       125 C at 1.62 V, the loop margin is 66.7 and 61.1 degrees and the
       CMRR 92.9 and 93.0 dB, and the cascode keeps 0.15 V at the first.
 
+1.14 Reading swung 91 C under 100 kHz ripple
+   30 mV at 100 kHz on VDD swung the reading by 91 C peak to peak and moved
+   its mean by -0.18 C, and the transfer from VDD peaked at 1995 C/V near
+   200 kHz at tt (ripple bench). The OTA's nfet output stage and its Miller
+   capacitor tied VG to VSS above a few kHz, so every mirror unit's VSG
+   carried the ripple. The second stage is now a pfet on VDD with the Miller
+   capacitor across it, fed by a folded first stage into a pfet mirror on VDD
+   (plan change P11).
+
+1.15 Uncascoded output sink
+   In the first cut of the new second stage the nfet sink's output
+   conductance held the first stage's output 1.16 % away from VDD, and VG
+   moved by 17.6 mV/V at 1 MHz. The sink is now cascoded on CB.
+
+1.16 Sink copied from I_B
+   I_B rises by about 6 % per volt of VDD, and a sink copied from it passed
+   that to VG above the loop's crossover, which left the largest remaining
+   term. The sink now runs from its own line NO, fed through a cascoded PB
+   copy, with 20 pF to VSS.
+
+1.17 Slow sink filter stopped the start-up
+   20 pF fed with 0.1 x I_B, a pole near 20 kHz, gave the best ripple figure
+   (0.88 C/V at 100 kHz on the OTA's own share) but the 10 us ramp took
+   128 us at tt. When the mirror output rose, the Miller capacitor kicked VG
+   up before the sink had any bias to pull it back. NO is now fed with
+   1 x I_B, which charges it within the supply ramp.
+
+1.18 Folding sinks slowed the bias
+   With the folding sinks' 14 pF of gate on NB, the 10 us ramp settled in
+   58.9 us at slow_cold. The sinks now sit on a local line NF fed with
+   4 x I_B, which gives 41.6 us, and CB carries 5 pF to hold the cascode
+   gates where NB no longer has that capacitance.
+
 2. Trim network and reference leg
 =================================
 
@@ -260,6 +293,26 @@ schematic at the corner named, or from the extracted core where a note says so.
 3.3 Fingered current copies
    One W = 16 device or W = 16 with nf = 8 copies 5.7 uA or 7.1 uA of 8 uA
    without the kit's set-up. The buffer uses eight separate W = 2 units.
+
+3.4 Filter in the buffer's PB line stopped the start-up
+   An RC filter on the buffer's own copy of PB (two W=0.42 L=20 nfets with
+   their gates on VDD, about 0.6 MOhm, and 10 pF to VDD) was tried against
+   the beta multiplier's noise. The 10 us ramp then took 70.8 us at tt,
+   because the filtered line started at VDD, where body effect held the
+   nfets off, and at slow_cold the transient's first operating point failed
+   with the node floating at VDD = 0. It was removed, and PB itself carries
+   20 pF of MOS capacitance to VDD in the bias block (plan change P13).
+
+3.5 Input filter alone left 0.135 C rms
+   The 58 pF input filter alone brought the noise only to 0.135 C at tt.
+   Per-device noise showed the beta multiplier's noise on PB reaching VOUT
+   through the buffer's current sources, outside the filter's reach. The
+   PB capacitance removed it.
+
+3.6 64 pF filter too slow at slow_cold
+   A 64 pF input filter gave 47.6 us of start-up settling at slow_cold
+   against the 45 us aimed at. 58 pF gives 40.7 us, with fast_hot noise at
+   0.132 C rms.
 
 4. Benches
 ==========
@@ -351,6 +404,28 @@ schematic at the corner named, or from the extracted core where a note says so.
    1.7 times the core current, which the 5 mV core check does not refuse.
    The option was dropped, and every bench keeps the kit's gmin stepping.
 
+4.12 Ripple figures read from a closed plot
+   The ripple bench's first run printed no mean shift, because the quiet
+   reading was a vector of the operating-point plot, which the transient had
+   replaced. The quiet VOUT is now kept as a variable.
+
+4.13 Noise analysis saved nothing
+   The first noise bench had no AC value on its input source, and its
+   ``save`` line left the noise vectors out, so ngspice ran no noise
+   analysis and printed no density. The source has ``ac 1`` and the bench
+   saves everything.
+
+4.14 Trim averaging read its own gain
+   ``samples_needed`` first returned 1 sample for any noise, because
+   ``dict with`` over the settings overwrote a local named gain with the
+   2 mV/K output gain. The local was renamed, and the unit tests check the
+   counts at 0.1, 0.15, 0.2 and 0.216 C rms.
+
+4.15 Loop bench read a removed node
+   After the OTA's second stage moved to VDD, the loop bench's cascode
+   headroom read node y, which no longer exists. It now reads the smaller
+   of the two cascode voltages at the first stage's output.
+
 5. Layout
 =========
 
@@ -392,3 +467,15 @@ schematic at the corner named, or from the extracted core where a note says so.
    instance, and ngspice reported only a missing output vector. With gmin
    stepping restored the shape reads -0.015. A parameter out of range still
    stops the bench, because the model then gives no output.
+
+6.3 Model row lookup matched by pattern
+   The first model bench with points at 0 C and 70 C stopped with no model
+   row at 0 C, because ``lsearch -real`` without ``-exact`` matches by
+   pattern and "0" did not match "0.0000000000e+00". The lookup is exact.
+
+6.4 Per-device noise table short by half
+   The first table of noise by device covered only 16.7 of 41.9 uV/rtHz at
+   1 Hz. MOS sources are named with dots and pnp and resistor sources with
+   underscores, so the parser missed the pnp units, which carry most of the
+   1/f noise. It now finds each device by its name prefix, and the sources
+   add up to the total.
