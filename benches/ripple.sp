@@ -24,7 +24,8 @@ if core < 5m
 end
 let reading = v(vout) / 2m - 273.15
 echo "reading_c = $&reading"
-set quiet = $&v(vout)
+set quiet = $curplot
+let quiet_vout = v(vout)
 
 * ------------------------------------------------------------------------------
 * Transfer from VDD to the reading, 1 Hz to 1 MHz
@@ -59,8 +60,8 @@ tran 50n 100u 0 50n
 meas tran early avg v(vout) from=20u to=60u
 meas tran late avg v(vout) from=60u to=100u
 meas tran swing pp v(vout) from=60u to=100u
-let shift = (late - $quiet) / 2m
-let early_shift = (early - $quiet) / 2m
+let shift = (late - {$quiet}.quiet_vout) / 2m
+let early_shift = (early - {$quiet}.quiet_vout) / 2m
 let swing_c = swing / 2m
 echo "mean_shift_c = $&shift"
 echo "early_shift_c = $&early_shift"
