@@ -118,7 +118,7 @@ xon  YO  NO  VSS VSS sky130_fd_pr__nfet_01v8     w=48  l=1  nf=4       ad=6.96 a
 xnop NP  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=4             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1 x I_B
 xnopc NO CP  NP  VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1             ad=4.64 as=4.64 pd=32.58 ps=32.58  $ holds xnop's VSD as VDD moves
 xnod NO  NO  VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=1             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ xon density
-xcf  NO  VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                                        $ about 20 pF, a pole in the low hundreds of kHz, charged within the supply ramp
+xcf  NO  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                                          $ about 5 pF, a pole near 1 MHz, charged within a few us of the supply ramp
 
 * Cascode gate line
 * CB is kept off NB so that the cascodes' drains do not couple into every NB
