@@ -263,7 +263,22 @@ in the same order and one more, HEAT. The reading is
    VOUT  = line (1 + (s - 16) k) + (o - 16) d (T_J / 298.15)^m
 
 The slope code scales the whole string voltage, and the DAC's current enters
-below every tap, so the offset term does not scale with the slope code. The
+below every tap, so the offset term does not scale with the slope code.
+
+Supply ripple reaches VOUT through up to four second-order sections, each
+with a natural frequency f_n, a damping z_n and two gains, and none with a
+gain at DC, so the static supply terms above still set the DC reading:
+
+::
+
+   VOUT += sum over n of  (g1_n s / w_n + g2_n s^2 / w_n^2) / (s^2 / w_n^2 + 2 z_n s / w_n + 1) VDD,   w_n = 2 pi f_n
+
+The model bench fits the sections at each corner to an AC run of the
+channel from VDD to VOUT with codes 16 and the code pins following VDD, by
+vector fitting with the error weighted by 1 / |H|, and takes the lowest
+order of 2, 4, 6 or 8 poles that fits within 1 % rms. Unused sections keep
+zero gains. The sections are linear, so the model gives the ripple that a
+reading carries but not a rectified shift of its mean. The
 square term holds the small bow of VBE and of the mirror's output
 resistance. A code pin reads as a bit at half the supply, through a tanh
 edge 5 mV wide so that the model stays continuous. VOUT is driven through
@@ -374,35 +389,84 @@ in 1 C steps, is plotted below.
 .. image:: plots/error_after_trim.png
    :width: 600px
 
-8. Supply rejection
-===================
+8. Supply rejection and noise
+=============================
 
-VG must follow VDD, so a supply step reaches the OTA's input through the
-Miller capacitor and its output stage. The table gives the reading's change
-per volt of supply ripple, from an AC run of VDD to VOUT with the channel at
-its operating point (record bench ``supply_rejection`` of ``make records``,
-core extracted, codes 16).
+8.1 Supply rejection
+--------------------
 
-============ ============== ============== ==============
-Frequency    tt             slow_cold      fast_hot
-============ ============== ============== ==============
-1 Hz         0.060 C/V      0.093 C/V      0.068 C/V
-1 kHz        17.7 C/V       25.5 C/V       12.4 C/V
-10 kHz       177 C/V        254 C/V        124 C/V
-100 kHz      1527 C/V       1861 C/V       1186 C/V
-1 MHz        163 C/V        109 C/V        287 C/V
-============ ============== ============== ==============
+The channel sits beside a power stage that switches at 100 kHz to 1 MHz, so
+its reading must hold while VDD carries ripple. The mirror units' VSG is
+held against VDD at every frequency: below the core loop's crossover by the
+loop, above it by the OTA's second stage, a pfet on VDD with the Miller
+capacitor across it. The buffer's input pair has its n-well on its common
+source, the tap tree's pfet wells sit on DO, PB carries 20 pF to VDD, and
+the buffer's 58 pF input filter with the tap tree's resistance is a pole
+near 40 kHz that also filters what the core injects above it.
 
-At DC the cascoded OTA holds the reading within 0.1 C per volt. Above
-1 kHz the rejection falls at 20 dB a decade up to the core loop's crossover
-near 180 kHz, where VOUT follows VDD with a gain of about +9.7 dB at tt
-(1527 C/V at 100 kHz). Ripple of 10 mV at 100 kHz therefore reads as about
-15 C while it lasts. The supply must be filtered, or the ADC must average
-over many ripple periods, beside a switching power stage. This is not a row
-of the specification, and the circuit is unchanged. The figures come from
-the record run of commit 865a337 (``make records``, core extracted).
+The table gives the reading's change per volt of supply ripple, from the
+ripple bench's AC run of VDD to VOUT with untrimmed codes and the code pins
+following VDD (``make plots-supply`` at commit 2864b21, core extracted, the
+other blocks as schematics). The rows ``supply_rejection`` (at most 5 C/V
+from 1 Hz to 1 MHz) and ``ripple_mean_shift`` (at most 0.05 C) are the
+project's own and are judged at every corner.
+
+=============================== ============ ============ ============
+Figure                          tt           slow_cold    fast_hot
+=============================== ============ ============ ============
+1 Hz                            0.0004 C/V   0.057 C/V    0.014 C/V
+1 kHz                           0.094 C/V    0.188 C/V    0.063 C/V
+10 kHz                          0.87 C/V     1.61 C/V     0.58 C/V
+100 kHz                         1.94 C/V     2.10 C/V     1.84 C/V
+1 MHz                           1.31 C/V     1.05 C/V     1.65 C/V
+Worst, 1 Hz to 1 MHz            1.97 C/V     2.73 C/V     1.84 C/V
+Frequency of the worst point    79 kHz       35 kHz       100 kHz
+Mean shift, 30 mV at 100 kHz    -0.0001 C    +0.0003 C    -0.0001 C
+Swing, 30 mV at 100 kHz         0.12 C pp    0.13 C pp    0.11 C pp
+=============================== ============ ============ ============
+
+Before the change the same bench gave 1995 C/V at 200 kHz and a mean shift
+of -0.18 C at tt. 30 mV of ripple at 100 kHz now moves a single reading by
+less than 0.07 C. The transfer rises to a broad peak between the loop's
+crossover and the filter's pole and falls above 1 MHz. The worst figures
+and the mean shift come from the same run.
 
 .. image:: plots/supply_rejection.png
+   :width: 600px
+
+8.2 Output noise
+----------------
+
+The chip's ADC samples VOUT, so one sample carries the noise integrated over
+the channel's output bandwidth. The noise bench runs ``.noise`` at VOUT with
+the 10 pF load and untrimmed codes. At 1 Hz the noise is the pnp units' own
+flicker noise (Q1 54 % and the eight Q2 units 31 % of the power at tt,
+before the change, by a per-device noise run of the same channel), so it
+does not depend on the output pole. The white floor above 1 kHz came mostly
+from the OTA's first-stage load and the beta multiplier, and the buffer's
+input filter now rolls it off above about 40 kHz. The table gives the
+density and the noise integrated from 1 Hz to the band's upper edge
+(``make plots-supply`` at commit 2864b21, core extracted). The row
+``output_noise`` is the project's own, at most 0.15 C rms to 10 MHz at every
+corner, so that one sample lies within 0.5 C at 3 sigma.
+
+=============================== ============ ============ ============
+Figure                          tt           slow_cold    fast_hot
+=============================== ============ ============ ============
+Density at 1 Hz                 41.9 uV/rtHz 43.0 uV/rtHz 39.8 uV/rtHz
+Density at 1 kHz                1.58 uV/rtHz 1.64 uV/rtHz 1.52 uV/rtHz
+Density at 100 kHz              0.28 uV/rtHz 0.22 uV/rtHz 0.35 uV/rtHz
+1 Hz to 1 kHz                   0.057 C rms  0.059 C rms  0.055 C rms
+1 Hz to 100 kHz                 0.108 C rms  0.105 C rms  0.113 C rms
+1 Hz to 10 MHz                  0.119 C rms  0.112 C rms  0.132 C rms
+=============================== ============ ============ ============
+
+Before the change the channel gave 0.216 C rms at tt. A trim reading must
+average its ADC samples, so that the noise adds at most 0.1 C after trim at
+3 sigma: 80 samples a reading spread over at least 1 s for the 0.15 C row,
+as section 6 gives.
+
+.. image:: plots/noise.png
    :width: 600px
 
 9. Area
@@ -507,7 +571,6 @@ its reason in ``signoff/pending``.
 
 These are not rows of the specification but limit the channel's use.
 
-* The supply rejection above 1 kHz (section 8).
 * Only the core is drawn. The other four blocks are simulated as schematics
   with estimated wire loads, and their areas in section 9 are device areas.
 * The corner crossings were last run in full before the OTA's cascodes
