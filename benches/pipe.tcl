@@ -8,7 +8,11 @@ source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval ::gorse::pipe {
     namespace export require deck start send sweep pins finish fail core_alive core_rows \
-        supply_transfer
+        supply_transfer ptat_ratio off_line
+
+    # largest relative departure of a row's R1 voltage per kelvin from the
+    # reference before the row is taken for a false operating point
+    variable ptat_tolerance 0.03
 
     variable root  [file dirname [file dirname [file normalize [info script]]]]
     variable spice {}
@@ -158,6 +162,46 @@ proc ::gorse::pipe::core_rows {data column what} {
             fail "core current missing $what ([format %.4f $core] V across half of R1)"
         }
     }
+}
+
+# ------------------------------------------------------------------------------
+# False operating points
+# ------------------------------------------------------------------------------
+# The voltage across R1's common half is PTAT within 0.5 % over the range, so
+# (V(DB) - V(E)) / T_K is one number for a live channel at one corner. Under
+# gmin stepping a temperature point can settle where it is 20 % to 70 % off,
+# with A and B equal and VOUT wrong. Rows hold the temperature first and DB
+# and E at column and column + 1.
+
+proc ::gorse::pipe::ptat_ratio {row column} {
+    set temp [lindex $row 0]
+    set db [lindex $row $column]
+    set e [lindex $row [expr {$column + 1}]]
+    foreach value [list $temp $db $e] {
+        if {![string is double -strict $value]} {
+            error "unparsed row '$row'"
+        }
+    }
+    expr {($db - $e) / ($temp + 273.15)}
+}
+
+# Indices of the rows whose ratio departs from the reference by more than
+# the tolerance.
+proc ::gorse::pipe::off_line {data column reference} {
+    variable ptat_tolerance
+    if {![string is double -strict $reference] || $reference <= 0} {
+        error "reference ratio '$reference' is not a positive number"
+    }
+    set indices {}
+    set index 0
+    foreach row $data {
+        set ratio [ptat_ratio $row $column]
+        if {abs($ratio / $reference - 1.0) > $ptat_tolerance} {
+            lappend indices $index
+        }
+        incr index
+    }
+    return $indices
 }
 
 # ------------------------------------------------------------------------------

@@ -57,6 +57,10 @@ pins $corner_vdd 16 16
 core_alive
 set readings [sweep "dc temp [lindex $trim_temps 0] [lindex $trim_temps 1] [expr {[lindex $trim_temps 1] - [lindex $trim_temps 0]}]" $probes 2]
 core_rows $readings 3 "at a trim reading"
+set reference [expr {([ptat_ratio [lindex $readings 0] 3] + [ptat_ratio [lindex $readings 1] 3]) / 2.0}]
+if {[off_line $readings 3 $reference] ne ""} {
+    fail "the two trim readings disagree on the core current per kelvin"
+}
 
 set pairs {}
 foreach row $readings {
@@ -81,12 +85,30 @@ puts "predicted_error_c = [format %.4f [dict get $result peak_error_c]]"
 # alone, so it takes only the two ends at the lowest supply. The nominal run
 # sweeps every supply in 15 C steps.
 
+# A point off the core's PTAT line is solved once more from a fresh
+# operating point at the same pins, and the bench fails if it stays off.
+proc resolve_off_line {data supply} {
+    global probes reference
+    foreach index [off_line $data 3 $reference] {
+        set temp [lindex $data $index 0]
+        puts "note: point at [format %.1f $temp] C and $supply V off the PTAT line, solved again"
+        core_alive
+        set row [lindex [sweep "dc temp $temp $temp 1" $probes 1] 0]
+        if {[off_line [list $row] 3 $reference] ne ""} {
+            fail "point at [format %.1f $temp] C and $supply V stays off the PTAT line"
+        }
+        lset data $index $row
+    }
+    return $data
+}
+
 proc errors_over {supply step} {
     global slope offset probes t_low t_high temps
     pins $supply $slope $offset
     set rows [expr {int(round(($t_high - $t_low) / $step)) + 1}]
     set data [sweep "dc temp $t_low $t_high $step" $probes $rows]
     core_rows $data 3 "at $supply V"
+    set data [resolve_off_line $data $supply]
     foreach row [list [lindex $data 0] [lindex $data end]] end [list $t_low $t_high] {
         if {abs([lindex $row 2] - $end) > 1e-6} {
             fail "sweep at $supply V ends at [lindex $row 2] C, not $end C"
