@@ -472,3 +472,160 @@ The reviewer found the rest sound: the pole at the cascode's source lies
 near 100 MHz, far above the loop's 220 kHz crossover, the core start-up is
 off in operation (24 fA at tt), CB follows NB within 25 mV on the 10 us
 supply ramp, and the new devices add under 1 uV of input offset by hand.
+
+The output stage that W1 to W3 describe was replaced by plan change P11
+(section 8). The loop bench's ``cascode_vds_v`` now reads the smaller of the
+two cascode voltages at the first stage's output.
+
+
+7. Review of the built specification
+====================================
+
+With every row of the specification met on the extracted core, the project
+was reviewed as a whole, and plan section 8 (ripple, noise, shutdown and the
+gradient beyond the array) was reviewed in its turn. The table gives each
+finding of those reviews that the work beside a switching power stage
+covers, with the run or test that covers it. R31 to R33 concern the shutdown
+mode, which is not built yet, and stand open with it.
+
+.. list-table:: Findings R26 to R36
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R26
+     - 30 mV at 100 kHz on VDD swung the reading by 91 C peak to peak and
+       moved its mean by -0.17 C. The OTA's Miller capacitor and nfet
+       output stage tied VG to VSS above a few kHz.
+     - serious
+     - Plan changes P11 to P14: a VDD-referenced second stage in the OTA
+       fed by a folded first stage, the buffer's well on its common source
+       with a 58 pF input filter, 20 pF from PB to VDD and the tree's wells
+       on DO. Worst transfer 1.97 / 2.73 / 1.84 C/V and mean shift within
+       0.001 C at tt / slow_cold / fast_hot (``make plots-supply`` at
+       commit 2864b21). The model fits the transfer at each corner.
+     - Rows ``supply_rejection`` and ``ripple_mean_shift`` at every corner
+       (ripple bench); planted fault ``ota_miller_to_vss``; the model
+       bench's ripple figures at 1 kHz, 100 kHz and 1 MHz.
+   * - R27
+     - +1 K on the trim block's resistors moved the reading by +0.073 C and
+       on the core's emitter legs by -0.073 C, while the gradient row heats
+       only the pnp units.
+     - serious
+     - Open until the other blocks are drawn. The datasheet's budget after
+       trim carries the 0.073 C per kelvin term and section 10 the
+       placement that it asks for.
+     - Pending row ``whole_channel_gradient``.
+   * - R28
+     - The output noise was stated nowhere: 0.215 C rms from 1 Hz to
+       10 MHz, and single samples at trim and in use add about 1.4 C at
+       3 sigma.
+     - serious
+     - The buffer's input filter is an output pole near 40 kHz (P12) and
+       PB's decoupling removes the beta multiplier's noise (P13): 0.119 /
+       0.112 / 0.132 C rms. The trim procedure states the averaging, 80
+       samples a reading over at least 1 s, and averages a list of samples.
+     - Row ``output_noise`` at every corner (noise bench); planted fault
+       ``buffer_filter_on_feedback``; ``tests/trim.test`` (averaging and
+       its errors).
+   * - R29
+     - model_agreement compared only at the fitted temperatures and
+       supplies.
+     - minor
+     - The model bench also compares codes (10, 26) at 0 C and (23, 5) at
+       70 C, both at 1.8 V, which the fit never uses.
+     - Row ``model_agreement`` at every corner.
+   * - R30
+     - The datasheet printed the model's intercepts as the buffer's phase
+       margin, gave thermal defaults other than the model's, and said the
+       rejection falls above 1 kHz; the crossings predated the OTA's
+       cascodes.
+     - minor
+     - The datasheet is filled from the runs that it names, the model's
+       defaults are 25 K/W and 0.2 mJ/K, and the crossings were run again
+       on this design (README, section 3).
+     - Datasheet sections 4, 7 and 8; ``make crossings``.
+   * - R34
+     - The buffer's n-well on VDD alone gave 27 C/V at 100 kHz through the
+       string's 60 kOhm.
+     - serious
+     - The pair's well is on TAIL (P12). The buffer's margin through the
+       worst tap path is 76.0 / 81.1 / 68.5 deg (bench runs of commit
+       fea3276).
+     - Rows ``phase_margin_buffer`` and ``supply_rejection`` at every
+       corner.
+   * - R35
+     - 0.1 C rms of noise and 50 us of settling fight each other.
+     - serious
+     - The row is 0.15 C rms. The pole near 40 kHz keeps the 10 us ramp's
+       settling at 36.6 / 46.0 / 33.6 us (bench runs of commit 2864b21).
+       The 1/f noise at 1 Hz is the pnp units' own (85 % of the power),
+       found by a per-device noise run, so more current in the OTA would
+       not lower it.
+     - Rows ``startup_settle`` and ``output_noise`` at every corner; the
+       ss_hot crossing is listed (X2).
+   * - R36
+     - Smaller points of plan section 8: the drive that VG needs, the
+       shunt capacitor that cannot compensate, the field of the
+       whole-channel gradient, EN on every instance line, and the length
+       of the ripple transient.
+     - minor
+     - The output device is a pfet with 0.39 mS (about 2.5 kOhm) at 23 uA
+       (P11). The ripple transient runs ten periods and judges the last
+       four. EN and the whole-channel field belong to later work.
+     - Ripple bench; pending rows for the shutdown mode and the
+       whole-channel gradient.
+
+
+8. Review of plan changes P11 to P14
+====================================
+
+A reviewer who read only the specification, the plan and plan changes P11
+to P14 ran the project's start-up, ripple, noise, loop, buffer, idd,
+startup_slow and untrimmed benches at slow_cold and fast_hot (idd and the
+mismatch run at tt), and decks of its own on the project's blocks, with no
+ideal stand-ins. It did not run the trim, model, gradient, reference,
+transfer or span benches, nor the crossings other than ss_hot.
+
+.. list-table:: Findings on P11 to P14
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - X1
+     - The 10 us ramp settled in 64.6 us at slow_cold and 51.0 us at tt.
+       The OTA's sink line NO, with 20 pF fed by 1 x I_B, reached the
+       sink's gate voltage only at 26 us, VG drifted up with the core off,
+       and the loop's late start overshot DO and charged the buffer's
+       input filter.
+     - serious
+     - NO carries 5 pF instead of 20 pF: 36.6 / 46.0 / 33.6 us, supply
+       rejection 1.97 / 2.73 / 1.84 C/V (bench runs of commit 2864b21).
+     - Row ``startup_settle`` at every corner.
+   * - X2
+     - At the ss_hot crossing the filter's time constant is about 9.4 us
+       (the tap tree's resistance rises with it) and the 10 us ramp takes
+       71.1 us.
+     - serious, at a crossing
+     - Not mended. The same RC sets the noise at fast_hot (0.132 C rms
+       against 0.15 C) and the settling at ss_hot, and its resistance
+       spreads 1.7 times between them, so no capacitor meets both. Listed.
+     - Pending row ``crossing_ss_hot_startup``; ``make crossings``.
+
+The reviewer found the rest sound at slow_cold and fast_hot: supply
+rejection, the mean shift (its early and late windows agree within
+0.001 C), the noise also at codes 0/0 and 31/31 (0.125 C and 0.138 C at
+fast_hot), the loop and buffer margins, the supply current, the 1 ms ramp,
+the untrimmed spread (worst of 40 samples 6.82 C at tt) and the new output
+stage's headroom at ss_cold_lowres and ff_hot_low_supply, where the lower
+sink device has 0.095 V against a saturation voltage of 0.067 V. It noted
+that the MIM filter units' plate order should be checked when the buffer
+is drawn, since the model has no bottom-plate parasitic.
