@@ -4,6 +4,8 @@ gorse-probe is a hot-spot temperature sensor IP for SKY130. It is placed beside 
 
 The voltage comes from the delta-VBE of nine pnp_05v5 W3p40L3p40 units at equal currents, one alone (Q1) and eight in parallel (Q2), each Q2 unit with its own emitter leg. A two-stage OTA forces Q1's emitter and the top of R1 to one voltage, so R1 carries a PTAT current. A cascoded mirror copies four times that current into a tapped res_high_po string. A transmission-gate tree picks one of 32 taps for slope, and a signed pfet current DAC into the foot resistor sets the offset. Each DAC unit sums a CTAT half, mirrored from a reference leg that forces VEB1 across R_Z, and a PTAT half, copied from a bank that carries one core mirror unit's current. A two-stage Miller follower drives the tap onto VOUT and its 10 pF load. The channel contains no synthesised logic.
 
+The channel is built to sit beside a power stage that switches at 100 kHz to 1 MHz. The OTA's second stage is a pfet on VDD with its Miller capacitor across it, so the mirror gates follow VDD at every frequency, and a 58 pF filter at the buffer's input, with the tap tree's resistance, sets an output pole near 40 kHz that limits the noise one ADC sample carries. The project holds itself to three rows of its own for this: at most 5 C per volt of supply ripple from 1 Hz to 1 MHz, at most 0.05 C of mean shift under 30 mV of ripple at 100 kHz, and at most 0.15 C rms of output noise from 1 Hz to 10 MHz, each at every corner.
+
 The core (probe_core) is drawn in Magic and every bench simulates it from its extracted layout. The other four blocks are schematics with estimated wire loads. A Verilog-A model of the channel, with a thermal pin, serves the chip's own simulations, and the datasheet is `doc/datasheet.rst`.
 
 The channel has no logic. Its codes are static pins decoded by inverters and transmission gates, so there is no logic bench, no reset test in Icarus and no OpenROAD flow.
@@ -129,10 +131,11 @@ bash .ci/run     # installs what is missing, then runs make test
 | `make layout-png` | the layout picture in `doc/` |
 | `make model` | compiles `model/gorse_probe.va` with OpenVAF into `build/model/` |
 | `make records` | the record runs behind the datasheet, outside CI (`signoff/records/records.toml`), into `build/records/` |
+| `make plots-supply` | the ripple and noise benches at the three corners, and their two datasheet curves |
 | `make model-records` | the model's error after trim in 1 C steps at every corner, its thermal step, and a trim over 1000 model channels |
 | `make plots` | `make records`, `make model-records`, then the datasheet curves in `doc/plots/` |
 | `make area` | each block's device area from its schematic |
-| `make BENCH CORNER=c` | one bench at one corner, for design work (BENCH is transfer, untrimmed, span, startup, startup_slow, loop, buffer, reference, idd, trim or gradient) |
+| `make BENCH CORNER=c` | one bench at one corner, for design work (BENCH is transfer, untrimmed, span, startup, startup_slow, loop, buffer, reference, idd, ripple, noise, trim or gradient) |
 | `make sim BENCH=model CORNER=c` | the model bench at one corner |
 | `make core CORNER=c` | the core's mirror-ratio bench |
 | `make signoff` | the full sign-off of `signoff/gorse_probe.toml` |
@@ -149,6 +152,10 @@ In the sign-off run of 865a337, `make test` took 58.9 minutes on 8 cores: the ch
 The trim bench (`benches/trim.tcl`) drives one ngspice process through a pipe, so that the readings at 25 C and 105 C and the sweeps share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`. A nominal corner run sweeps 1.62 V, 1.8 V and 1.98 V in 15 C steps. A mismatch sample is judged only on the yield row, so it takes its two trim readings and the errors at -40 C and 125 C at 1.62 V. The bench tells the two apart by `SIGNOFF_SEED`, which signoff leaves empty for nominal runs.
 
 The model bench (`benches/model.tcl`) drives the channel through the same pipe (`benches/pipe.tcl`). At each corner it reads the untrimmed line at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step at SLOPE = 20 and the offset step at OFFSET = 20 at 25 C and 125 C, and fits the model's parameters. It then runs the compiled model in ngspice at those parameters and compares it with the channel at the same three temperatures and two supplies at the code pairs (10, 26) and (23, 5), which the extraction never uses. The largest difference is `model.error_c`. Two planted faults aim at it: the DAC's bits 3 and 4 exchanged (`dac_bits_exchanged_model`) and the model's offset term with its sign reversed (`model_offset_reversed`).
+
+The ripple bench (`benches/ripple.sp`) drives VDD through 1 ohm with the code pins following it, as the logic that holds them shares the supply. Its AC run from 1 Hz to 1 MHz gives `worst_c_per_v`, the largest |VOUT / VDD| over 2.000 mV/K, and the frequency where it lies. Its transient puts 30 mV at 100 kHz on VDD from the settled operating point, lets the loops take up any rectified offset for six periods, and gives `mean_shift_c`, the mean reading over the last four whole periods less the reading without ripple, and `swing_c`. The noise bench (`benches/noise.sp`) runs `.noise` at VOUT with the 10 pF load, without KLU, and gives the density at 1 Hz, 1 kHz and 100 kHz and `rms_c`, the integral from 1 Hz to 10 MHz in degrees.
+
+The trim bench checks every swept point against the core's PTAT line: the voltage across R1's common half per kelvin must lie within 3 % of its value at the two trim readings. A point off that line, which gmin stepping can leave at a false operating point with A and B equal and VOUT wrong, is solved once more from a fresh operating point, and the bench fails if it stays off.
 
 The gradient bench (`benches/gradient.tcl`) reads each pnp's box and emitter net from a flat Magic extraction of the built GDS, finds the same pnp in the simulated netlist by its emitter net, and sets each unit's `dtemp` for 2 C between the array's outer edges along x, y and both diagonals.
 
