@@ -609,6 +609,11 @@ transfer or span benches, nor the crossings other than ss_hot.
      - serious
      - NO carries 5 pF instead of 20 pF: 36.6 / 46.0 / 33.6 us, supply
        rejection 1.97 / 2.73 / 1.84 C/V (bench runs of commit 2864b21).
+       The bench's codes stay at SLOPE 16 and OFFSET 24. With SLOPE 31,
+       which the reviewer asked for, slow_cold settles in 50.1 us (a copy
+       of the bench at commit 2864b21 with its window check off, since the
+       reading then lies 6.8 % above the junction), so a part trimmed to
+       the top slope code misses the limit by 0.1 us there.
      - Row ``startup_settle`` at every corner.
    * - X2
      - At the ss_hot crossing the filter's time constant is about 9.4 us
