@@ -282,7 +282,7 @@ reading carries but not a rectified shift of its mean. The
 square term holds the small bow of VBE and of the mirror's output
 resistance. A code pin reads as a bit at half the supply, through a tanh
 edge 5 mV wide so that the model stays continuous. VOUT is driven through
-100 ohm, and VDD draws a constant 46.3 uA. The model uses no event
+100 ohm, and VDD draws a constant 68.8 uA, the idd bench's figure at tt. The model uses no event
 functions, because OpenVAF compiles only continuous-time Verilog-A
 correctly.
 

@@ -60,7 +60,7 @@ module gorse_probe_model(VDD, VSS, VOUT, SLOPE0, SLOPE1, SLOPE2, SLOPE3, SLOPE4,
 
     // output stage and supply
     parameter real r_out            = 100.0    from (0:inf);     // ohm
-    parameter real idd              = 46.3e-6  from [0:inf);     // A
+    parameter real idd              = 68.8e-6  from [0:inf);     // A, idd bench at tt
     parameter real bit_width        = 5.0e-3   from (0:inf);     // V
 
     // per section, the supply through the low-pass and its scaled rate
