@@ -85,19 +85,27 @@ puts "predicted_error_c = [format %.4f [dict get $result peak_error_c]]"
 # alone, so it takes only the two ends at the lowest supply. The nominal run
 # sweeps every supply in 15 C steps.
 
-# A point off the core's PTAT line is solved once more from a fresh
-# operating point at the same pins, and the bench fails if it stays off.
-proc resolve_off_line {data supply} {
-    global probes reference
-    foreach index [off_line $data 3 $reference] {
-        set temp [lindex $data $index 0]
-        puts "note: point at [format %.1f $temp] C and $supply V off the PTAT line, solved again"
-        core_alive
-        set row [lindex [sweep "dc temp $temp $temp 1" $probes 1] 0]
-        if {[off_line [list $row] 3 $reference] ne ""} {
-            fail "point at [format %.1f $temp] C and $supply V stays off the PTAT line"
-        }
-        lset data $index $row
+# A sweep with a point off the core's PTAT line is run once more after a
+# reset, which drops the solution that the earlier sweeps left behind and
+# keeps the mismatch draw, from a fresh operating point at the same pins. The
+# bench fails if a point stays off.
+proc resolve_off_line {data supply analysis rows} {
+    global probes reference slope offset
+    set off [off_line $data 3 $reference]
+    if {$off eq ""} {
+        return $data
+    }
+    set temps [lmap index $off {format %.1f [lindex $data $index 0]}]
+    puts "note: points at [join $temps {, }] C and $supply V off the PTAT line, swept again after a reset"
+    send "reset"
+    pins $supply $slope $offset
+    core_alive
+    set data [sweep $analysis $probes $rows]
+    core_rows $data 3 "at $supply V"
+    set off [off_line $data 3 $reference]
+    if {$off ne ""} {
+        set temps [lmap index $off {format %.1f [lindex $data $index 0]}]
+        fail "points at [join $temps {, }] C and $supply V stay off the PTAT line"
     }
     return $data
 }
@@ -106,9 +114,10 @@ proc errors_over {supply step} {
     global slope offset probes t_low t_high temps
     pins $supply $slope $offset
     set rows [expr {int(round(($t_high - $t_low) / $step)) + 1}]
-    set data [sweep "dc temp $t_low $t_high $step" $probes $rows]
+    set analysis "dc temp $t_low $t_high $step"
+    set data [sweep $analysis $probes $rows]
     core_rows $data 3 "at $supply V"
-    set data [resolve_off_line $data $supply]
+    set data [resolve_off_line $data $supply $analysis $rows]
     foreach row [list [lindex $data 0] [lindex $data end]] end [list $t_low $t_high] {
         if {abs([lindex $row 2] - $end) > 1e-6} {
             fail "sweep at $supply V ends at [lindex $row 2] C, not $end C"

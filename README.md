@@ -82,20 +82,22 @@ The same run printed these supporting figures.
 
 The planted faults were caught as follows: the buffer's Miller capacitor halved gave 41.6 deg at fast_hot, the DAC's bits 3 and 4 exchanged gave an offset span of -7.5 C and a model difference of 7.65 C, the model's offset sign reversed gave 20.8 C, the reference leg's start-up removed gave 218 us at slow_cold, and Q1 at a corner of the array gave a gradient shift of 7.56 C. The core start-up removed is a listed miss.
 
-The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup`) at commit 1c5e6a7, with the core extracted from its layout while its mirror was still one row. They were not rerun after the mirror was redrawn as two rows, which changes only the core's wiring capacitance, nor after the OTA's output stage and tail were cascoded. After the cascodes only the loop bench was rerun at two crossings: at ss, -40 C, low R the margin is 66.6 deg, the CMRR 92.7 dB and the output cascode has 0.15 V, and at ff, 125 C, 1.62 V the margin is 60.7 deg and the CMRR 108.3 dB. Every row was met in the table below, which is from the OTA before the cascodes. The start-up runs are at 1.62 V.
+The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup ripple`) at commit 4e9a61a, on the channel as it stands, with the core extracted from its layout. Every row was met there except the start-up at ss_hot, 72.0 us against 50 us, which is listed in `signoff/pending` as `crossing_ss_hot_startup`: the buffer's input filter takes the tap tree's resistance, which is highest at ss and 125 C, and a smaller capacitor would break the noise row at fast_hot. The start-up runs are at 1.62 V.
 
 | Figure | ss, -40 C, low R | ss, 125 C | ff, -40 C | ff, 125 C, 1.62 V | ff, high R |
 |---|---|---|---|---|---|
-| Core loop phase margin | 67.6 deg | 66.5 deg | 67.1 deg | 61.5 deg | 69.4 deg |
-| OTA gain / CMRR | 80.6 / 92.9 dB | 81.8 / 99.8 dB | 81.2 / 107.7 dB | 82.0 / 87.0 dB | 81.2 / 111.4 dB |
-| OTA tail / pair VSD | 0.23 / 0.92 V | 0.86 / 0.42 V | 0.75 / 0.80 V | 1.01 / 0.30 V | 0.84 / 0.60 V |
-| Buffer phase margin, worst slope code | 72.7 deg | 72.4 deg | 73.1 deg | 63.7 deg | 78.1 deg |
+| Core loop phase margin | 74.1 deg | 71.5 deg | 72.6 deg | 66.2 deg | 72.9 deg |
+| OTA gain / CMRR | 120.6 / 127.8 dB | 120.9 / 128.8 dB | 123.7 / 147.9 dB | 118.5 / 100.2 dB | 123.2 / 139.9 dB |
+| OTA tail / pair VSD | 0.23 / 1.13 V | 0.87 / 0.42 V | 0.76 / 0.96 V | 1.01 / 0.26 V | 0.84 / 0.68 V |
+| Buffer phase margin, worst slope code | 74.4 deg | 77.1 deg | 73.7 deg | 68.6 deg | 78.8 deg |
 | Reference-leg phase margin | 65.5 deg | 72.0 deg | 63.1 deg | 73.0 deg | 63.3 deg |
-| Offset step I_U R_foot | 1.889 mV | 1.890 mV | 1.892 mV | 1.889 mV | 1.891 mV |
+| Offset step I_U R_foot | 1.890 mV | 1.890 mV | 1.892 mV | 1.890 mV | 1.892 mV |
 | Slope span down / up | -7.26 / +6.80 % | -7.27 / +6.82 % | -7.26 / +6.80 % | -7.27 / +6.82 % | -7.27 / +6.81 % |
-| Offset span down / up | -15.05 / +14.12 C | -15.05 / +14.11 C | -15.09 / +14.15 C | -15.05 / +14.11 C | -15.13 / +14.18 C |
-| Settling after a 10 us ramp | 32.3 us | 35.7 us | 29.3 us | 29.4 us | 30.8 us |
-| Start-up reading less its expected value | -0.69 C | -0.06 C | -0.70 C | +0.25 C | -0.63 C |
+| Offset span down / up | -15.06 / +14.13 C | -15.05 / +14.11 C | -15.09 / +14.15 C | -15.06 / +14.12 C | -15.13 / +14.19 C |
+| Settling after a 10 us ramp | 37.7 us | 72.0 us, missed | 35.5 us | 33.6 us | 45.8 us |
+| Start-up reading less its expected value | -0.25 C | +0.07 C | -0.38 C | +0.33 C | -0.44 C |
+| Supply ripple, worst / at | 2.84 C/V / 56 kHz | 2.05 C/V / 631 kHz | 2.14 C/V / 141 kHz | 2.19 C/V / 891 kHz | 2.23 C/V / 45 kHz |
+| Mean shift, 30 mV at 100 kHz | -0.0001 C | +0.0034 C | -0.0001 C | -0.0002 C | -0.0001 C |
 
 ## 4. Layout
 
