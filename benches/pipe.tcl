@@ -8,11 +8,15 @@ source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval ::gorse::pipe {
     namespace export require deck start send sweep pins finish fail core_alive core_rows \
-        supply_transfer ptat_ratio off_line
+        supply_transfer ptat_ratio off_line off_gain
 
     # largest relative departure of a row's R1 voltage per kelvin from the
     # reference before the row is taken for a false operating point
     variable ptat_tolerance 0.03
+
+    # largest relative departure of a row's VOUT per volt across R1's common
+    # half from the sweep's median
+    variable gain_tolerance 0.02
 
     variable root  [file dirname [file dirname [file normalize [info script]]]]
     variable spice {}
@@ -197,6 +201,49 @@ proc ::gorse::pipe::off_line {data column reference} {
     foreach row $data {
         set ratio [ptat_ratio $row $column]
         if {abs($ratio / $reference - 1.0) > $ptat_tolerance} {
+            lappend indices $index
+        }
+        incr index
+    }
+    return $indices
+}
+
+# A false point can also keep the core right and leave the string or the
+# buffer wrong. VOUT over the voltage across R1's common half is the
+# channel's gain, which a live channel holds within 0.5 % over the range at
+# one pair of codes, so a row far from the sweep's median is off.
+proc ::gorse::pipe::off_gain {data vout_column db_column} {
+    variable gain_tolerance
+    set gains {}
+    foreach row $data {
+        set vout [lindex $row $vout_column]
+        set db [lindex $row $db_column]
+        set e [lindex $row [expr {$db_column + 1}]]
+        foreach value [list $vout $db $e] {
+            if {![string is double -strict $value]} {
+                error "unparsed row '$row'"
+            }
+        }
+        if {$db - $e <= 0} {
+            error "no voltage across R1 in row '$row'"
+        }
+        lappend gains [expr {$vout / ($db - $e)}]
+    }
+    set sorted [lsort -real $gains]
+    set count [llength $sorted]
+    if {$count == 0} {
+        error "no rows"
+    }
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        set median [lindex $sorted $middle]
+    } else {
+        set median [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+    }
+    set indices {}
+    set index 0
+    foreach gain $gains {
+        if {abs($gain / $median - 1.0) > $gain_tolerance} {
             lappend indices $index
         }
         incr index

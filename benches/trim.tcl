@@ -85,27 +85,31 @@ puts "predicted_error_c = [format %.4f [dict get $result peak_error_c]]"
 # alone, so it takes only the two ends at the lowest supply. The nominal run
 # sweeps every supply in 15 C steps.
 
-# A sweep with a point off the core's PTAT line is run once more after a
+# A point off the core's PTAT line, or with a gain away from the rest of its
+# sweep, is a false operating point. The sweep is then run again after a
 # reset, which drops the solution that the earlier sweeps left behind and
-# keeps the mismatch draw, from a fresh operating point at the same pins. The
-# bench fails if a point stays off.
+# keeps the mismatch draw, from a fresh operating point at the same pins, at
+# most twice. The bench fails if a point stays off.
+proc off_points {data} {
+    global reference
+    lsort -integer -unique [concat [off_line $data 3 $reference] [off_gain $data 1 3]]
+}
+
 proc resolve_off_line {data supply analysis rows} {
-    global probes reference slope offset
-    set off [off_line $data 3 $reference]
-    if {$off eq ""} {
-        return $data
-    }
-    set temps [lmap index $off {format %.1f [lindex $data $index 0]}]
-    puts "note: points at [join $temps {, }] C and $supply V off the PTAT line, swept again after a reset"
-    send "reset"
-    pins $supply $slope $offset
-    core_alive
-    set data [sweep $analysis $probes $rows]
-    core_rows $data 3 "at $supply V"
-    set off [off_line $data 3 $reference]
-    if {$off ne ""} {
+    global probes slope offset
+    set attempts 2
+    while {[set off [off_points $data]] ne ""} {
         set temps [lmap index $off {format %.1f [lindex $data $index 0]}]
-        fail "points at [join $temps {, }] C and $supply V stay off the PTAT line"
+        if {$attempts == 0} {
+            fail "points at [join $temps {, }] C and $supply V stay off the channel's line"
+        }
+        incr attempts -1
+        puts "note: points at [join $temps {, }] C and $supply V off the channel's line, swept again after a reset"
+        send "reset"
+        pins $supply $slope $offset
+        core_alive
+        set data [sweep $analysis $probes $rows]
+        core_rows $data 3 "at $supply V"
     }
     return $data
 }

@@ -58,4 +58,46 @@ test ptat-bad-reference {a reference of zero is refused} -body {
     ::gorse::pipe::off_line [rows $ratio $temps] 3 0
 } -returnCodes error -match glob -result {reference ratio '0' is not a positive number}
 
+# ------------------------------------------------------------------------------
+# Gain against the sweep's median
+# ------------------------------------------------------------------------------
+
+# VOUT of a channel that reads its junction exactly, on the rows above
+proc with_vout {data {scales {}}} {
+    lmap row $data {
+        lassign $row temp vout tj db e
+        set scale [expr {[dict exists $scales $temp] ? [dict get $scales $temp] : 1.0}]
+        list $temp [expr {$scale * 2e-3 * ($temp + 273.15)}] $tj $db $e
+    }
+}
+
+test gain-clean {a live channel keeps one gain} -body {
+    ::gorse::pipe::off_gain [with_vout [rows $ratio $temps]] 1 3
+} -result {}
+
+test gain-low-vout {a point whose VOUT is 20 % low with the core right is found} -body {
+    ::gorse::pipe::off_gain [with_vout [rows $ratio $temps] {95 0.8}] 1 3
+} -result 2
+
+test gain-both-orders {high and low points are found in either order} -body {
+    list [::gorse::pipe::off_gain [with_vout [rows $ratio $temps] {-40 1.1 125 0.9}] 1 3] \
+         [::gorse::pipe::off_gain [with_vout [rows $ratio [lreverse $temps]] {-40 1.1 125 0.9}] 1 3]
+} -result {{0 4} {0 4}}
+
+test gain-inside {a point 1 % off lies inside the 2 % tolerance} -body {
+    ::gorse::pipe::off_gain [with_vout [rows $ratio $temps] {110 1.01}] 1 3
+} -result {}
+
+test gain-dead-core {a row with no voltage across R1 is refused} -body {
+    ::gorse::pipe::off_gain {{-40 0.47 -40 0.7 0.7}} 1 3
+} -returnCodes error -match glob -result {no voltage across R1*}
+
+test gain-garbled {a row that is not numeric is refused} -body {
+    ::gorse::pipe::off_gain {{-40 0.4x7 -40 0.72 0.7}} 1 3
+} -returnCodes error -match glob -result {unparsed row*}
+
+test gain-empty {no rows are refused} -body {
+    ::gorse::pipe::off_gain {} 1 3
+} -returnCodes error -match glob -result {no rows}
+
 cleanupTests
