@@ -421,6 +421,20 @@ proc ::gorse::channels::stable_poles {values} {
 # One fit of the given even order at frequencies normalized to one scale.
 # Returns the poles, the real unknowns of their residues, the constant and
 # the weighted rms of the relative error.
+# Real and imaginary rows of the weighted partial fractions at one
+# frequency, with the constant term last.
+proc ::gorse::channels::weighted_rows {terms weight} {
+    set real_row {}
+    set imaginary_row {}
+    foreach term $terms {
+        lappend real_row      [expr {$weight * [lindex $term 0]}]
+        lappend imaginary_row [expr {$weight * [lindex $term 1]}]
+    }
+    lappend real_row $weight
+    lappend imaginary_row 0.0
+    list $real_row $imaginary_row
+}
+
 proc ::gorse::channels::fit_order {omegas values order} {
     set low  [lindex $omegas 0]
     set high [lindex $omegas end]
@@ -444,14 +458,7 @@ proc ::gorse::channels::fit_order {omegas values order} {
         set vector {}
         foreach omega $omegas value $values weight $weights {
             set terms [basis $poles [list 0.0 $omega]]
-            set real_row {}
-            set imaginary_row {}
-            foreach term $terms {
-                lappend real_row      [expr {$weight * [lindex $term 0]}]
-                lappend imaginary_row [expr {$weight * [lindex $term 1]}]
-            }
-            lappend real_row [expr {$weight}]
-            lappend imaginary_row 0.0
+            lassign [weighted_rows $terms $weight] real_row imaginary_row
             foreach term $terms {
                 set product [complex_multiply $value $term]
                 lappend real_row      [expr {-$weight * [lindex $product 0]}]
@@ -500,15 +507,7 @@ proc ::gorse::channels::fit_order {omegas values order} {
     set matrix {}
     set vector {}
     foreach omega $omegas value $values weight $weights {
-        set terms [basis $poles [list 0.0 $omega]]
-        set real_row {}
-        set imaginary_row {}
-        foreach term $terms {
-            lappend real_row      [expr {$weight * [lindex $term 0]}]
-            lappend imaginary_row [expr {$weight * [lindex $term 1]}]
-        }
-        lappend real_row $weight
-        lappend imaginary_row 0.0
+        lassign [weighted_rows [basis $poles [list 0.0 $omega]] $weight] real_row imaginary_row
         lappend matrix $real_row $imaginary_row
         lappend vector [expr {$weight * [lindex $value 0]}] [expr {$weight * [lindex $value 1]}]
     }
