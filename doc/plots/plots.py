@@ -196,23 +196,31 @@ def caption(bench, run, corners, extra=""):
 # Supply rejection
 # ------------------------------------------------------------------------------
 
-def supply_rejection(records, out):
+def spectra(records, bench, data, least, scale, labels):
+    """One log-log curve a corner from a two-column wrdata file of a bench."""
     figure, axes = new_figure()
-    rows_by_corner = {}
+    found = {}
     for corner in CORNERS:
-        folder = bench_folder(records, SUPPLY_RUN, "ripple", corner)
+        folder = bench_folder(records, SUPPLY_RUN, bench, corner)
         check_extracted(folder)
-        rows = table(folder / "ripple_transfer.txt", 2, 121)
-        rows_by_corner[corner] = rows
-        hertz = [row[0] for row in rows]
-        size = [row[1] for row in rows]
-        axes.loglog(hertz, size, color=COLORS[corner], label=f"{corner} ({corner_label(folder, corner)})")
-
-    axes.set_xlabel("Ripple frequency (Hz)")
-    axes.set_ylabel("Reading change (C per V of ripple)")
-    axes.set_title("Supply rejection, VDD to VOUT, untrimmed codes")
+        rows = table(folder / data, 2, least)
+        found[corner] = (folder, rows)
+        axes.loglog([row[0] for row in rows], [scale * row[1] for row in rows],
+                    color=COLORS[corner], label=f"{corner} ({corner_label(folder, corner)})")
+    xlabel, ylabel, title = labels
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
+    return figure, found
+
+
+def supply_rejection(records, out):
+    figure, found = spectra(records, "ripple", "ripple_transfer.txt", 121, 1.0,
+                            ("Ripple frequency (Hz)", "Reading change (C per V of ripple)",
+                             "Supply rejection, VDD to VOUT, untrimmed codes"))
+    rows_by_corner = {corner: rows for corner, (folder, rows) in found.items()}
     save(figure, out / "supply_rejection.png",
          caption("ripple", SUPPLY_RUN, CORNERS, "|VOUT / VDD| / 2 mV/K"))
 
@@ -257,21 +265,9 @@ def band_rms(rows, upper):
 
 
 def noise(records, out):
-    figure, axes = new_figure()
-    rows_by_corner = {}
-    for corner in CORNERS:
-        folder = bench_folder(records, SUPPLY_RUN, "noise", corner)
-        check_extracted(folder)
-        rows = table(folder / "noise_density.txt", 2, 141)
-        rows_by_corner[corner] = (folder, rows)
-        axes.loglog([row[0] for row in rows], [1e6 * row[1] for row in rows],
-                    color=COLORS[corner], label=f"{corner} ({corner_label(folder, corner)})")
-
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("VOUT noise density (uV/rtHz)")
-    axes.set_title("Output noise at VOUT into 10 pF, untrimmed codes")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    figure, rows_by_corner = spectra(records, "noise", "noise_density.txt", 141, 1e6,
+                                     ("Frequency (Hz)", "VOUT noise density (uV/rtHz)",
+                                      "Output noise at VOUT into 10 pF, untrimmed codes"))
     save(figure, out / "noise.png", caption("noise", SUPPLY_RUN, CORNERS, "density at VOUT"))
 
     print()
