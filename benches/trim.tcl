@@ -86,30 +86,57 @@ puts "predicted_error_c = [format %.4f [dict get $result peak_error_c]]"
 # sweeps every supply in 15 C steps.
 
 # A point off the core's PTAT line, or with a gain away from the rest of its
-# sweep, is a false operating point. The sweep is then run again after a
-# reset, which drops the solution that the earlier sweeps left behind and
-# keeps the mismatch draw, from a fresh operating point at the same pins, at
-# most twice. The bench fails if a point stays off.
+# sweep, is a false operating point. The circuit is then reset, which drops
+# the solution that the earlier sweeps left behind and keeps the mismatch
+# draw, and solved from a fresh operating point at the same pins: first the
+# whole sweep from the hot end down, then each point that is still off on its
+# own. The same sweep upwards from a reset gave the same false point. The
+# bench fails if a point stays off.
 proc off_points {data} {
     global reference
     lsort -integer -unique [concat [off_line $data 3 $reference] [off_gain $data 1 3]]
 }
 
-proc resolve_off_line {data supply analysis rows} {
-    global probes slope offset
-    set attempts 2
-    while {[set off [off_points $data]] ne ""} {
+proc fresh_start {supply} {
+    global slope offset
+    send "reset"
+    pins $supply $slope $offset
+    core_alive
+}
+
+proc note_off {off data supply action} {
+    set temps [lmap index $off {format %.1f [lindex $data $index 0]}]
+    puts "note: points at [join $temps {, }] C and $supply V off the channel's line, $action"
+}
+
+proc resolve_off_line {data supply low high step} {
+    global probes
+    set rows [llength $data]
+    set off [off_points $data]
+    if {$off eq ""} {
+        return $data
+    }
+    note_off $off $data $supply "swept again downwards after a reset"
+    fresh_start $supply
+    set data [lreverse [sweep "dc temp $high $low -$step" $probes $rows]]
+    core_rows $data 3 "at $supply V"
+
+    set off [off_points $data]
+    if {$off eq ""} {
+        return $data
+    }
+    note_off $off $data $supply "solved one by one after a reset"
+    fresh_start $supply
+    foreach index $off {
+        set temp [lindex $data $index 0]
+        lset data $index [lindex [sweep "dc temp $temp $temp 1" $probes 1] 0]
+    }
+    core_rows $data 3 "at $supply V"
+
+    set off [off_points $data]
+    if {$off ne ""} {
         set temps [lmap index $off {format %.1f [lindex $data $index 0]}]
-        if {$attempts == 0} {
-            fail "points at [join $temps {, }] C and $supply V stay off the channel's line"
-        }
-        incr attempts -1
-        puts "note: points at [join $temps {, }] C and $supply V off the channel's line, swept again after a reset"
-        send "reset"
-        pins $supply $slope $offset
-        core_alive
-        set data [sweep $analysis $probes $rows]
-        core_rows $data 3 "at $supply V"
+        fail "points at [join $temps {, }] C and $supply V stay off the channel's line"
     }
     return $data
 }
@@ -118,10 +145,9 @@ proc errors_over {supply step} {
     global slope offset probes t_low t_high temps
     pins $supply $slope $offset
     set rows [expr {int(round(($t_high - $t_low) / $step)) + 1}]
-    set analysis "dc temp $t_low $t_high $step"
-    set data [sweep $analysis $probes $rows]
+    set data [sweep "dc temp $t_low $t_high $step" $probes $rows]
     core_rows $data 3 "at $supply V"
-    set data [resolve_off_line $data $supply $analysis $rows]
+    set data [resolve_off_line $data $supply $t_low $t_high $step]
     foreach row [list [lindex $data 0] [lindex $data end]] end [list $t_low $t_high] {
         if {abs([lindex $row 2] - $end) > 1e-6} {
             fail "sweep at $supply V ends at [lindex $row 2] C, not $end C"

@@ -145,7 +145,15 @@ xrz6 RZ5 OUT VSS sky130_fd_pr__res_high_po w=5.73 l=46.35
 * from node A in operation.
 xsp  X   PB  VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=16            ad=0.58 as=0.58 pd=4.58  ps=4.58   $ about I_B / 4, weak pull-up
 xss  X   INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=1             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ lvt, trips well below A = 0.52 V
-xsd  OUT X   VSS VSS sky130_fd_pr__nfet_01v8     w=4   l=1             ad=1.16 as=1.16 pd=8.58  ps=8.58   $ overrides xo when X is high
+xsd  OUT X   VSS VSS sky130_fd_pr__nfet_01v8     w=4   l=1             ad=1.16 as=1.16 pd=8.58  ps=8.58   $ pulls VG down while X is high
+
+* xo outdrives xsd by far, and with the core dead the first stage holds X2
+* low, so a DC solution with the core off was stable at 105 C in a slow_cold
+* mismatch sample. While X is high, xsu therefore lifts X2 to VDD and turns
+* xo off.
+xsin XB  X   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1            ad=0.12 as=0.12 pd=1.42  ps=1.42   $ L=1, static
+xsip XB  X   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1            ad=0.12 as=0.12 pd=1.42  ps=1.42   $ L=1, static
+xsu  X2  XB  VDD VDD sky130_fd_pr__pfet_01v8     w=1   l=1             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ outdrives the first stage's I_B at X2
 
 * wire load estimates
 cd1  D1  VSS 5f    $ estimate
