@@ -231,6 +231,15 @@ schematic at the corner named, or from the extracted core where a note says so.
    4 x I_B, which gives 41.6 us, and CB carries 5 pF to hold the cascode
    gates where NB no longer has that capacitance.
 
+1.19 Core dead at 105 C in a mismatch sample
+   In slow_cold mismatch sample 15 the trim reading at 105 C found a DC
+   solution with the core off: VG at 1.59 V, X at 1.44 V with the start-up
+   asserted, and the OTA's first stage holding X2 at 0.05 V, so xo, far
+   stronger than the start-up's pull-down xsd, held VG at VDD. The old output
+   stage pulled up with a current source that xsd could override. While X is
+   high, an inverter now drives xsu, which lifts X2 to VDD and turns xo off;
+   the same sample's reading then has 34.5 mV across R1's common half.
+
 2. Trim network and reference leg
 =================================
 
@@ -425,6 +434,20 @@ schematic at the corner named, or from the extracted core where a note says so.
    After the OTA's second stage moved to VDD, the loop bench's cascode
    headroom read node y, which no longer exists. It now reads the smaller
    of the two cascode voltages at the first stage's output.
+
+4.16 False operating points in the trim sweeps
+   At fast_hot the trim bench's sweep at 1.98 V settled at every
+   temperature where A and B were equal but the core carried up to 70 %
+   more than its PTAT current, and its sweep at 1.8 V had one point at 95 C
+   where the core was right and VOUT 71 C low. Both followed gmin stepping
+   that had failed and been completed by true gmin stepping, and a fresh
+   sweep of the same pins in a new process was right at every point. A
+   point is now taken for false when the voltage across R1's common half per
+   kelvin leaves the trim readings' value by 3 %, or when VOUT over that
+   voltage leaves its sweep's median by 2 %. The sweep is then reset and run
+   downwards from a fresh operating point, then point by point, and the
+   bench fails if a point stays off. The same sweep upwards after a reset
+   gave the same false point at 95 C.
 
 5. Layout
 =========

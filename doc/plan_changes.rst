@@ -132,9 +132,10 @@ tt (1.8 V, 25 C) unless a corner is named.
        line CP). The second stage is a pfet xo (W=120 L=0.5) with its source
        on VDD, driven from the mirror's output X2, with the 9.8 pF Miller
        capacitor and six-unit zero resistor from X2 to VG. Its sink is a
-       cascoded nfet (W=48 L=1 over W=48 L=1) on a line NO with 20 pF to
-       VSS. CB carries 5 pF. The OTA draws about 23 uA more, and the channel
-       68.8 uA at tt.
+       cascoded nfet (W=48 L=1 over W=48 L=1) on a line NO with 5 pF to
+       VSS. CB carries 5 pF. While the core start-up is asserted, an
+       inverter drives a pfet that lifts X2 to VDD and turns xo off. The OTA
+       draws about 23 uA more, and the channel 68.8 uA at tt.
      - With the gain device on VDD and the Miller capacitor across it, VG is
        held to VDD through 1 / gm of xo above the crossover, and the first
        stage's output is itself referred to VDD, so VG tracks VDD at every
