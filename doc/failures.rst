@@ -237,8 +237,11 @@ schematic at the corner named, or from the extracted core where a note says so.
    asserted, and the OTA's first stage holding X2 at 0.05 V, so xo, far
    stronger than the start-up's pull-down xsd, held VG at VDD. The old output
    stage pulled up with a current source that xsd could override. While X is
-   high, an inverter now drives xsu, which lifts X2 to VDD and turns xo off;
-   the same sample's reading then has 34.5 mV across R1's common half.
+   high, an inverter now switches a 4 x I_B source onto X2, more than the
+   first stage can sink, which turns xo off; the same sample's reading then
+   has 34.5 mV across R1's common half. A switch straight to VDD also
+   worked, but it charged the Miller capacitor to VDD and the 10 us ramp
+   then took 54.3 us at slow_cold, against 46.9 us with the source.
 
 2. Trim network and reference leg
 =================================

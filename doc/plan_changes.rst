@@ -134,7 +134,7 @@ tt (1.8 V, 25 C) unless a corner is named.
        capacitor and six-unit zero resistor from X2 to VG. Its sink is a
        cascoded nfet (W=48 L=1 over W=48 L=1) on a line NO with 5 pF to
        VSS. CB carries 5 pF. While the core start-up is asserted, an
-       inverter drives a pfet that lifts X2 to VDD and turns xo off. The OTA
+       inverter switches a 4 x I_B source onto X2, which turns xo off. The OTA
        draws about 23 uA more, and the channel 68.8 uA at tt.
      - With the gain device on VDD and the Miller capacitor across it, VG is
        held to VDD through 1 / gm of xo above the crossover, and the first

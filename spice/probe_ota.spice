@@ -149,11 +149,14 @@ xsd  OUT X   VSS VSS sky130_fd_pr__nfet_01v8     w=4   l=1             ad=1.16 a
 
 * xo outdrives xsd by far, and with the core dead the first stage holds X2
 * low, so a DC solution with the core off was stable at 105 C in a slow_cold
-* mismatch sample. While X is high, xsu therefore lifts X2 to VDD and turns
-* xo off.
+* mismatch sample. While X is high, xsu therefore feeds X2 from a 4 x I_B
+* source, more than the 2 x I_B that the first stage can sink, which turns
+* xo off. A switch straight to VDD also worked but charged the Miller
+* capacitor to VDD, and the 10 us ramp then took 54 us at slow_cold.
 xsin XB  X   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1            ad=0.12 as=0.12 pd=1.42  ps=1.42   $ L=1, static
 xsip XB  X   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1            ad=0.12 as=0.12 pd=1.42  ps=1.42   $ L=1, static
-xsu  X2  XB  VDD VDD sky130_fd_pr__pfet_01v8     w=1   l=1             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ outdrives the first stage's I_B at X2
+xsu  X2  XB  SU  VDD sky130_fd_pr__pfet_01v8     w=1   l=1             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ switch
+xsuc SU  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=8   l=4             ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 x I_B
 
 * wire load estimates
 cd1  D1  VSS 5f    $ estimate
