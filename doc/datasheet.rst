@@ -561,19 +561,23 @@ its reason in ``signoff/pending``.
 * The planted fault that removes the core's start-up is not caught. The core
   starts without it at every corner tried, because any small equal leakage
   into A and B puts A above B (Q1 runs at eight times the current density)
-  and the OTA then pulls VG down by itself. The start-up stays in the
-  product. This fault keeps the channel's sign-off at SIGNOFF OPEN.
-* CI took 58.9 minutes on 8 cores in the sign-off run of 865a337, against
-  the 30-minute aim. For its last 18 minutes a release run of the same code
-  shared the machine. The model bench and its two faults take most of the
-  extra time, because every operating point of the channel costs 15 s to
-  30 s of gmin stepping.
+  and the OTA then pulls VG down by itself. With the OTA's new output stage
+  the start-up is still needed to hold a DC state with the core off out of
+  the trim readings (design failure note 1.19), but no ramp of the start-up
+  bench shows it. The start-up stays in the product, and this fault keeps
+  the channel's sign-off at SIGNOFF OPEN.
+* CI takes longer than the 30-minute aim (README, section 6).
+* The 10 us ramp settles in 72.0 us at the ss_hot crossing, because the
+  buffer's input filter takes the tap tree's resistance, which is highest
+  there, and a smaller capacitor would break the noise row at fast_hot.
+* With SLOPE = 31 the 10 us ramp settles in 50.1 us at slow_cold, against
+  46.0 us at the start-up bench's own codes.
 
 These are not rows of the specification but limit the channel's use.
 
 * Only the core is drawn. The other four blocks are simulated as schematics
   with estimated wire loads, and their areas in section 9 are device areas.
-* The corner crossings were last run in full before the OTA's cascodes
-  (README). After them, only the loop bench was rerun at ss, -40 C, low
-  resistors and at ff, 125 C, 1.62 V.
-
+* The trim block's resistors and the core's emitter legs sit in different
+  blocks, so a gradient between them moves the reading by 0.073 C per
+  kelvin (section 10) until the other blocks are drawn about the pnp array.
+* The shutdown mode (an EN pin) is not built yet.
