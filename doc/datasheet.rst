@@ -561,11 +561,12 @@ its reason in ``signoff/pending``.
 * The planted fault that removes the core's start-up is not caught. The core
   starts without it at every corner tried, because any small equal leakage
   into A and B puts A above B (Q1 runs at eight times the current density)
-  and the OTA then pulls VG down by itself. With the OTA's new output stage
-  the start-up is still needed to hold a DC state with the core off out of
-  the trim readings (design failure note 1.19), but no ramp of the start-up
-  bench shows it. The start-up stays in the product, and this fault keeps
-  the channel's sign-off at SIGNOFF OPEN.
+  and the OTA then pulls VG down by itself. A DC solution with the core off
+  was found in one slow_cold mismatch sample's trim reading while the
+  start-up was too weak against the OTA's new output device (design failure
+  note 1.19), but no supply ramp of the start-up benches shows a dead core
+  without it. The start-up stays in the product, and this fault keeps the
+  channel's sign-off at SIGNOFF OPEN.
 * CI takes longer than the 30-minute aim (README, section 6).
 * The 10 us ramp settles in 72.0 us at the ss_hot crossing, because the
   buffer's input filter takes the tap tree's resistance, which is highest
