@@ -329,7 +329,9 @@ compares it with the channel at -40 C, 25 C and 125 C, at 1.62 V and 1.98 V,
 and at the code pairs (SLOPE, OFFSET) = (10, 26) and (23, 5). The
 extraction never uses these pairs, and their OFFSET3 equals their OFFSET4,
 which the extraction codes never have, so a DAC whose upper two bits are
-exchanged cannot hide in the extracted step. The largest difference is the
+exchanged cannot hide in the extracted step. It also compares (10, 26) at
+0 C and (23, 5) at 70 C, both at 1.8 V, a temperature and a supply that the
+fit never uses. The largest difference is the
 figure ``model.error_c``, at most 0.3 C at each corner.
 
 ==================== ============ ============ ============
