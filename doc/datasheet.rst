@@ -570,11 +570,11 @@ its reason in ``signoff/pending``.
   without it. The start-up stays in the product, and this fault keeps the
   channel's sign-off at SIGNOFF OPEN.
 * CI takes longer than the 30-minute aim (README, section 6).
-* The 10 us ramp settles in 72.0 us at the ss_hot crossing, because the
+* The 10 us ramp settles in 70.7 us at the ss_hot crossing, because the
   buffer's input filter takes the tap tree's resistance, which is highest
   there, and a smaller capacitor would break the noise row at fast_hot.
-* With SLOPE = 31 the 10 us ramp settles in 50.1 us at slow_cold, against
-  46.0 us at the start-up bench's own codes.
+* With SLOPE = 31 the 10 us ramp settles in 50.6 us at slow_cold, against
+  46.9 us at the start-up bench's own codes.
 
 These are not rows of the specification but limit the channel's use.
 

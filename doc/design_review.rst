@@ -562,7 +562,7 @@ mode, which is not built yet, and stand open with it.
      - 0.1 C rms of noise and 50 us of settling fight each other.
      - serious
      - The row is 0.15 C rms. The pole near 40 kHz keeps the 10 us ramp's
-       settling at 36.6 / 46.0 / 33.6 us (bench runs of commit 2864b21).
+       settling at 36.3 / 46.9 / 30.2 us (bench runs of commit 4bef150).
        The 1/f noise at 1 Hz is the pnp units' own (85 % of the power),
        found by a per-device noise run, so more current in the OTA would
        not lower it.
@@ -609,11 +609,13 @@ transfer or span benches, nor the crossings other than ss_hot.
      - serious
      - NO carries 5 pF instead of 20 pF: 36.6 / 46.0 / 33.6 us, supply
        rejection 1.97 / 2.73 / 1.84 C/V (bench runs of commit 2864b21).
-       The bench's codes stay at SLOPE 16 and OFFSET 24. With SLOPE 31,
-       which the reviewer asked for, slow_cold settles in 50.1 us (a copy
-       of the bench at commit 2864b21 with its window check off, since the
-       reading then lies 6.8 % above the junction), so a part trimmed to
-       the top slope code misses the limit by 0.1 us there.
+       After the start-up gained its source on X2 (design failure note
+       1.19) the figures are 36.3 / 46.9 / 30.2 us at commit 4bef150. The
+       bench's codes stay at SLOPE 16 and OFFSET 24. With SLOPE 31, which
+       the reviewer asked for, slow_cold settles in 50.6 us (a copy of the
+       bench at commit 4bef150 with its window check off, since the reading
+       then lies 6.8 % above the junction), so a part trimmed to the top
+       slope code misses the limit by 0.6 us there. It is listed.
      - Row ``startup_settle`` at every corner.
    * - X2
      - At the ss_hot crossing the filter's time constant is about 9.4 us
@@ -623,7 +625,8 @@ transfer or span benches, nor the crossings other than ss_hot.
      - Not mended. The same RC sets the noise at fast_hot (0.132 C rms
        against 0.15 C) and the settling at ss_hot, and its resistance
        spreads 1.7 times between them, so no capacitor meets both. Listed.
-     - Pending row ``crossing_ss_hot_startup``; ``make crossings``.
+     - Pending row ``crossing_ss_hot_startup`` (70.7 us at commit
+       4bef150); ``make crossings``.
 
 The reviewer found the rest sound at slow_cold and fast_hot: supply
 rejection, the mean shift (its early and late windows agree within

@@ -82,7 +82,7 @@ The same run printed these supporting figures.
 
 The planted faults were caught as follows: the buffer's Miller capacitor halved gave 41.6 deg at fast_hot, the DAC's bits 3 and 4 exchanged gave an offset span of -7.5 C and a model difference of 7.65 C, the model's offset sign reversed gave 20.8 C, the reference leg's start-up removed gave 218 us at slow_cold, and Q1 at a corner of the array gave a gradient shift of 7.56 C. The core start-up removed is a listed miss.
 
-The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup ripple`) at commit 4e9a61a, on the channel as it stands, with the core extracted from its layout. Every row was met there except the start-up at ss_hot, 72.0 us against 50 us, which is listed in `signoff/pending` as `crossing_ss_hot_startup`: the buffer's input filter takes the tap tree's resistance, which is highest at ss and 125 C, and a smaller capacitor would break the noise row at fast_hot. The start-up runs are at 1.62 V.
+The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup ripple`) at commit 4e9a61a, with the core extracted from its layout. The start-up bench was run again at the crossings at commit 4bef150, after the OTA's start-up gained the source that turns its output device off, which is off in operation and leaves the other benches' figures as they were. Every row was met there except the start-up at ss_hot, 70.7 us against 50 us, which is listed in `signoff/pending` as `crossing_ss_hot_startup`: the buffer's input filter takes the tap tree's resistance, which is highest at ss and 125 C, and a smaller capacitor would break the noise row at fast_hot. The start-up runs are at 1.62 V.
 
 | Figure | ss, -40 C, low R | ss, 125 C | ff, -40 C | ff, 125 C, 1.62 V | ff, high R |
 |---|---|---|---|---|---|
@@ -94,8 +94,8 @@ The corner crossings were run once outside CI with `make crossings` (`signoff si
 | Offset step I_U R_foot | 1.890 mV | 1.890 mV | 1.892 mV | 1.890 mV | 1.892 mV |
 | Slope span down / up | -7.26 / +6.80 % | -7.27 / +6.82 % | -7.26 / +6.80 % | -7.27 / +6.82 % | -7.27 / +6.81 % |
 | Offset span down / up | -15.06 / +14.13 C | -15.05 / +14.11 C | -15.09 / +14.15 C | -15.06 / +14.12 C | -15.13 / +14.19 C |
-| Settling after a 10 us ramp | 37.7 us | 72.0 us, missed | 35.5 us | 33.6 us | 45.8 us |
-| Start-up reading less its expected value | -0.25 C | +0.07 C | -0.38 C | +0.33 C | -0.44 C |
+| Settling after a 10 us ramp | 37.1 us | 70.7 us, missed | 34.9 us | 30.2 us | 45.9 us |
+| Start-up reading less its expected value | -0.25 C | +0.08 C | -0.38 C | +0.34 C | -0.44 C |
 | Supply ripple, worst / at | 2.84 C/V / 56 kHz | 2.05 C/V / 631 kHz | 2.14 C/V / 141 kHz | 2.19 C/V / 891 kHz | 2.23 C/V / 45 kHz |
 | Mean shift, 30 mV at 100 kHz | -0.0001 C | +0.0034 C | -0.0001 C | -0.0002 C | -0.0001 C |
 
