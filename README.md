@@ -147,7 +147,7 @@ bash .ci/run     # installs what is missing, then runs make test
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Two configurations are signed off. `signoff/gorse_probe.toml` (kind models) holds every row of the specification and simulates the core from its extracted layout. `signoff/probe_core.toml` (kind analog) checks the drawn core for DRC, LVS and its one row, the output mirror's ratio. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml` and `signoff/probe_core.limits.toml`.
 
-Today the channel's verdict is `SIGNOFF OPEN`. Every item that is not met yet is listed with its reason in `signoff/pending`, which CI prints. The planted fault `core_startup_removed` is a listed miss, which blocks `SIGNOFF PASS` and the release: the core starts without its start-up at every corner tried, because with any small equal leakage into A and B, Q1 at eight times the current density puts A above B and the OTA pulls VG down by itself. The start-up stays in the product, and no case was found in which the core needs it.
+Today the channel's verdict is `SIGNOFF OPEN`. Every item that is not met yet is listed with its reason in `signoff/pending`, which CI prints. The planted fault `core_startup_removed` is a listed miss, which blocks `SIGNOFF PASS` and the release: the core starts without its start-up at every corner tried, because with any small equal leakage into A and B, Q1 at eight times the current density puts A above B and the OTA pulls VG down by itself. The start-up stays in the product. No supply ramp was found in which the core needs it, but a start-up too weak against the OTA's new output device let one slow_cold mismatch sample's trim reading settle with the core off (design failure note 1.19).
 
 In the sign-off run of 865a337, `make test` took 58.9 minutes on 8 cores: the channel's configuration 58.7 minutes (spec group 31.8, planted faults 26.9) with the core's 7.5 minutes beside it. A release run of the same code shared the machine for the last 18 minutes. That misses the 30-minute aim, which is listed as `ci_time`.
 
@@ -157,7 +157,9 @@ The model bench (`benches/model.tcl`) drives the channel through the same pipe (
 
 The ripple bench (`benches/ripple.sp`) drives VDD through 1 ohm with the code pins following it, as the logic that holds them shares the supply. Its AC run from 1 Hz to 1 MHz gives `worst_c_per_v`, the largest |VOUT / VDD| over 2.000 mV/K, and the frequency where it lies. Its transient puts 30 mV at 100 kHz on VDD from the settled operating point, lets the loops take up any rectified offset for six periods, and gives `mean_shift_c`, the mean reading over the last four whole periods less the reading without ripple, and `swing_c`. The noise bench (`benches/noise.sp`) runs `.noise` at VOUT with the 10 pF load, without KLU, and gives the density at 1 Hz, 1 kHz and 100 kHz and `rms_c`, the integral from 1 Hz to 10 MHz in degrees.
 
-The trim bench checks every swept point against the core's PTAT line: the voltage across R1's common half per kelvin must lie within 3 % of its value at the two trim readings. A point off that line, which gmin stepping can leave at a false operating point with A and B equal and VOUT wrong, is solved once more from a fresh operating point, and the bench fails if it stays off.
+The trim bench checks every swept point for a false operating point, which gmin stepping can leave after a failed step: the voltage across R1's common half per kelvin must lie within 3 % of its value at the two trim readings, and VOUT over that voltage within 2 % of its sweep's median. A sweep with a point off either line is reset, which keeps the mismatch draw, and run again downwards from a fresh operating point, then point by point, and the bench fails if a point stays off. The bench prints a note for each such sweep.
+
+The model bench also fits the channel's supply transfer at each corner and prints the channel's and the model's ripple at 1 kHz, 100 kHz and 1 MHz, and it compares (10, 26) at 0 C and (23, 5) at 70 C at 1.8 V as well. The planted fault `ota_miller_to_vss` returns the OTA's Miller network to VSS and aims at `supply_rejection`, and `buffer_filter_on_feedback` moves the buffer's input filter to its feedback input and aims at `output_noise`.
 
 The gradient bench (`benches/gradient.tcl`) reads each pnp's box and emitter net from a flat Magic extraction of the built GDS, finds the same pnp in the simulated netlist by its emitter net, and sets each unit's `dtemp` for 2 C between the array's outer edges along x, y and both diagonals.
 
