@@ -95,29 +95,33 @@ named in the paragraph after the table.
 =========================================== ======= ============ ============ ============ ==========
 Figure                                      Trim    tt           slow_cold    fast_hot     Limit
 =========================================== ======= ============ ============ ============ ==========
-Error, -40 C to 125 C, 1.62 V to 1.98 V     after   0.39 C       0.49 C       0.45 C       2.0 C
-Error, -40 C to 125 C, corner supply        before  0.52 C                                 2.0 C
-Worst of 40 mismatch samples at 25 C        before  7.43 C                                 10 C
+Error, -40 C to 125 C, 1.62 V to 1.98 V     after   0.66 C       0.82 C       0.52 C       2.0 C
+Error, -40 C to 125 C, corner supply        before  0.34 C                                 2.0 C
+Worst of 40 mismatch samples at 25 C        before  7.36 C                                 10 C
 Mismatch samples within 2.5 C, 1.62 V       after                40 of 40                  38 of 40
-Reading change, 1.62 V to 1.98 V            after   0.034 C      0.035 C      0.036 C      0.1 C
+Reading change, 1.62 V to 1.98 V            after   0.014 C      0.015 C      0.013 C      0.1 C
 Shift under 2 C across the pnp array        before  0.029 C                                0.2 C
-Settling, 10 us ramp to 1.62 V, OFFSET 24           32.8 us      36.7 us      29.4 us      50 us
-Core loop phase margin                              66.8 deg     70.6 deg     60.4 deg     50 deg
-Buffer phase margin into 10 pF                      -2.535       -1.687       -3.470       50 deg
+Settling, 10 us ramp to 1.62 V, OFFSET 24           36.3 us      46.9 us      30.2 us      50 us
+Core loop phase margin                              72.2 deg     76.5 deg     65.9 deg     50 deg
+Buffer phase margin into 10 pF                      76.0 deg     81.1 deg     68.5 deg     50 deg
 Reference-leg phase margin                          65.8 deg     62.1 deg     72.7 deg     50 deg
-Supply current, 1.8 V, 25 C, OFFSET = 31            47.2 uA                                100 uA
+Supply current, 1.8 V, 25 C, OFFSET = 31            68.8 uA                                100 uA
 Slope span down / up                                -7.27/+6.81  -7.26/+6.80  -7.27/+6.82  6 %
 Offset span down / up                               -15.1/+14.2  -15.1/+14.1  -15.1/+14.1  12 C
-Model against transistors (model)                   0.065 C      0.064 C      0.066 C      0.3 C
+Model against transistors (model)                   0.066 C      0.066 C      0.067 C      0.3 C
+Supply ripple, worst, 1 Hz to 1 MHz         before  1.96 C/V     2.72 C/V     1.84 C/V     5 C/V
+Mean shift, 30 mV at 100 kHz                before  -0.0001 C    +0.0003 C    -0.0001 C    0.05 C
+Output noise, 1 Hz to 10 MHz                before  0.119 C rms  0.112 C rms  0.132 C rms  0.15 C
 =========================================== ======= ============ ============ ============ ==========
 
-All figures come from the sign-off run of commit 865a337: ``bash .ci/run`` on
+All figures come from the sign-off run of commit 4bef150: ``bash .ci/run`` on
 a clean clone with an empty HOME, which runs ``signoff run`` on both
 configurations. The 40 mismatch samples after trim had a worst error of
 1.07 C at -40 C or 125 C. The span rows are in percent of the output for the
 slope and in degrees for the offset, and their limits are -6 % and +6 %,
 -12 C and +12 C. The start-up is settled when the reading stays within
-0.5 C of its final value.
+0.5 C of its final value. The last three rows are the project's own limits
+for the channel's place beside a switching power stage (section 8).
 
 5. Error budget
 ===============
@@ -149,6 +153,10 @@ Worst of 40 samples                         7.1 C        7.43 C
 
 The plan's pnp, mirror, resistor and DAC terms (0.9, 0.7, 0.45, 0.4 and
 0.3 C) are shown as their root sum. The OTA's offset is the largest term.
+This record predates the OTA's folded first stage and was not run again
+after it. On the changed channel the sign-off run of 4bef150 gives a worst
+of 7.36 C over the same 40 draws, and the systematic error at 25 C is
+-0.34 C.
 Its pair is 3000 um^2 a side, and the measured sigma is 0.605 mV against
 the plan's 0.40 mV.
 
@@ -165,15 +173,15 @@ with the transistors.
 Term                                        Plan         Measured
 =========================================== ============ ==========================================
 Code steps after the joint search           0.6 C        half an offset step is 0.47 C, and the
-                                                         trim bench predicts 0.12 C to 0.39 C at the codes it
-                                                         chose
+                                                         trim bench predicts 0.27 C to 0.43 C at the codes it
+                                                         chose, and reads 0.52 C to 0.82 C
 Bow, base current, mirror and DAC shape     0.4 C        bow of the untrimmed line about
                                                          0.34 C between the ends (the model's
                                                          square term, section 7)
 Offset step spread over corners             0.15 C       step 1.889 mV to 1.892 mV at the
                                                          corners and crossings, 0.2 %, under
                                                          0.02 C on a 5 C correction
-Supply, 1.62 V to 1.98 V                    0.2 C        0.034 C to 0.036 C (reading change after trim)
+Supply, 1.62 V to 1.98 V                    0.2 C        0.013 C to 0.015 C (reading change after trim)
 Gradient of a nearby power stage            0.05 C       0.029 C for 2 C across the array
 Gradient beyond the array, trim resistors   not budgeted +0.073 C per kelvin on the trim
 against the core's emitter legs                          block's resistors, -0.073 C per kelvin
@@ -386,7 +394,10 @@ the records above take the parameters and samples of the sign-off run of
 
 The error after trim at every corner, from the transistors at 15 C steps
 (the trim bench's nominal runs of the sign-off run of 865a337) and the model
-in 1 C steps, is plotted below.
+in 1 C steps, is plotted below. These records and the curve are of the
+channel before the OTA's VDD-referenced second stage and were not run again
+after it. The sign-off run of 4bef150 gives 0.66 C, 0.82 C and 0.52 C after
+trim at the three corners, all at codes 15 and 18 (section 4).
 
 .. image:: plots/error_after_trim.png
    :width: 600px

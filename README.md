@@ -49,38 +49,44 @@ The top subcircuit `gorse_probe` in `spice/gorse_probe.spice` has these ports, i
 
 ## 3. Results
 
-The table gives the figures of the sign-off run of commit 865a337 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on both configurations). Every bench simulated the core from its extracted layout and the other four blocks as schematics with estimated wire loads. The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged. The datasheet, `doc/datasheet.rst`, gives the error budget, the model, the supply rejection and the curves.
+The table gives the figures of the sign-off run of commit 4bef150 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on both configurations). Every bench simulated the core from its extracted layout and the other four blocks as schematics with estimated wire loads. The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged. The last three rows above the stretch rows are the project's own, beside a switching power stage. The datasheet, `doc/datasheet.rst`, gives the error budget, the model, the supply rejection, the noise and the curves.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.52 C | | | transfer |
-| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 7.43 C | | | untrimmed |
-| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.39 C | 0.49 C | 0.45 C | trim |
+| Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.34 C | | | transfer |
+| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 7.36 C | | | untrimmed |
+| Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.66 C | 0.82 C | 0.52 C | trim |
 | Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 1.07 C) | | trim |
 | Reading shift under a 2 C gradient across the pnp array | 0.2 C at tt | 0.029 C | | | gradient |
 | Slope span down / up | -6 % / +6 % | -7.27 / +6.81 % | -7.26 / +6.80 % | -7.27 / +6.82 % | span |
-| Offset span down / up | -12 C / +12 C | -15.13 / +14.18 C | -15.06 / +14.12 C | -15.08 / +14.14 C | span |
-| Settling after a 10 us ramp to 1.62 V | 50 us | 32.8 us | 36.7 us | 29.4 us | startup |
-| Settling after a 1 ms ramp to 1.62 V | 1050 us | 1002.3 us | 1004.3 us | 1001.5 us | startup_slow |
-| Core loop phase margin | 50 deg | 66.8 deg | 70.6 deg | 60.4 deg | loop |
-| Buffer phase margin through the tap tree | 50 deg | 74.8 deg | 80.1 deg | 66.3 deg | buffer |
+| Offset span down / up | -12 C / +12 C | -15.13 / +14.18 C | -15.07 / +14.13 C | -15.08 / +14.14 C | span |
+| Settling after a 10 us ramp to 1.62 V | 50 us | 36.3 us | 46.9 us | 30.2 us | startup |
+| Settling after a 1 ms ramp to 1.62 V | 1050 us | 901.5 us | 883.0 us | 741.0 us | startup_slow |
+| Core loop phase margin | 50 deg | 72.2 deg | 76.5 deg | 65.9 deg | loop |
+| Buffer phase margin through the tap tree | 50 deg | 76.0 deg | 81.1 deg | 68.5 deg | buffer |
 | Reference-leg phase margin | 50 deg | 65.8 deg | 62.1 deg | 72.7 deg | reference |
-| Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 47.2 uA | | | idd |
-| Model against transistors | 0.3 C | 0.065 C | 0.064 C | 0.066 C | model |
+| Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 68.8 uA | | | idd |
+| Model against transistors | 0.3 C | 0.066 C | 0.066 C | 0.067 C | model |
 | Output-to-branch-B ratio error of the drawn core | 0.1 % | 0.030 % | 0.046 % | 0.019 % | core |
-| Error after trim at typical (stretch) | 1.0 C | 0.39 C | | | trim |
-| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.034 C | 0.035 C | 0.036 C | trim |
+| Supply ripple, worst from 1 Hz to 1 MHz (project row) | 5 C/V | 1.96 C/V | 2.72 C/V | 1.84 C/V | ripple |
+| Mean shift under 30 mV at 100 kHz (project row) | 0.05 C | -0.0001 C | +0.0003 C | -0.0001 C | ripple |
+| Output noise, 1 Hz to 10 MHz (project row) | 0.15 C rms | 0.119 C | 0.112 C | 0.132 C | noise |
+| Error after trim at typical (stretch) | 1.0 C | 0.66 C | | | trim |
+| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.014 C | 0.015 C | 0.013 C | trim |
 
 The same run printed these supporting figures.
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| OTA gain (at 10 mHz) / CMRR in the loop | 108.3 / 110.8 dB | 106.8 / 95.5 dB | 105.6 / 99.6 dB | loop |
-| OTA output cascode VDS / tail copy margin | 0.41 / 0.101 V | 0.19 / 0.110 V | 0.63 / 0.085 V | loop |
-| Offset step I_U R_foot | 1.891 mV | 1.890 mV | 1.892 mV | reference |
-| Trimmed codes, slope / offset | 15 / 18 | 15 / 18 | 14 / 19 | trim |
+| OTA gain (at 10 mHz) / CMRR in the loop | 123.2 / 146.8 dB | 121.1 / 130.5 dB | 119.7 / 100.7 dB | loop |
+| OTA cascode VDS at X2 / tail copy margin | 0.53 / 0.101 V | 0.28 / 0.110 V | 0.29 / 0.085 V | loop |
+| Offset step I_U R_foot | 1.892 mV | 1.891 mV | 1.893 mV | reference |
+| Trimmed codes, slope / offset | 15 / 18 | 15 / 18 | 15 / 18 | trim |
+| Worst ripple frequency / swing under 30 mV at 100 kHz | 79 kHz / 0.12 C | 32 kHz / 0.13 C | 100 kHz / 0.11 C | ripple |
+| Noise density at 1 Hz / 1 kHz / 100 kHz | 41.9 / 1.58 / 0.28 uV/rtHz | 43.0 / 1.64 / 0.22 uV/rtHz | 39.8 / 1.52 / 0.35 uV/rtHz | noise |
+| Model against transistors in ripple at 1 kHz / 100 kHz / 1 MHz | 0.094 / 0.094, 1.93 / 1.93, 1.30 / 1.29 C/V | 0.188 / 0.185, 2.09 / 2.11, 1.04 / 1.05 C/V | 0.063 / 0.067, 1.84 / 1.85, 1.64 / 1.65 C/V | model |
 
-The planted faults were caught as follows: the buffer's Miller capacitor halved gave 41.6 deg at fast_hot, the DAC's bits 3 and 4 exchanged gave an offset span of -7.5 C and a model difference of 7.65 C, the model's offset sign reversed gave 20.8 C, the reference leg's start-up removed gave 218 us at slow_cold, and Q1 at a corner of the array gave a gradient shift of 7.56 C. The core start-up removed is a listed miss.
+FAULTS_PLACEHOLDER
 
 The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup ripple`) at commit 4e9a61a, with the core extracted from its layout. The start-up bench was run again at the crossings at commit 4bef150, after the OTA's start-up gained the source that turns its output device off, which is off in operation and leaves the other benches' figures as they were. Every row was met there except the start-up at ss_hot, 70.7 us against 50 us, which is listed in `signoff/pending` as `crossing_ss_hot_startup`: the buffer's input filter takes the tap tree's resistance, which is highest at ss and 125 C, and a smaller capacitor would break the noise row at fast_hot. The start-up runs are at 1.62 V.
 
