@@ -310,24 +310,25 @@ The model bench (``benches/model.tcl``) extracts the parameters at each
 corner from the channel with the core extracted. It reads the untrimmed line
 at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step from SLOPE = 20
 and the offset step and its shape from OFFSET = 20 at 25 C and 125 C, at
-1.62 V. The table gives the parameters of the sign-off run of commit 865a337 (CI on a clean clone).
+1.62 V. The table gives the parameters of the sign-off run of commit 4bef150 (CI on a
+clean clone). The ripple sections' frequencies, dampings and gains are
+printed by the same run and differ from corner to corner.
 
 ====================== ============ ============ ============ ===========
 Parameter              tt           slow_cold    fast_hot     Unit
 ====================== ============ ============ ============ ===========
-a (line_slope)         2.00526      2.00253      2.00855      mV/K
-b (line_intercept)     -2.535       -1.687       -3.470       mV
-c (line_curvature)     0.0974       0.0960       0.1017       uV/K^2
-a_V (supply_slope)     0.381        0.528        0.249        uV/K/V
-b_V (supply_intercept) 0.0013       -0.0396      0.0365       mV/V
-k (slope_step)         0.45416      0.45414      0.45418      %
-d (offset_step)        1.8895       1.8898       1.8895       mV
-m (dac_shape)          -0.0146      -0.0149      -0.0136
+a (line_slope)         2.00158      1.99856      2.00515      mV/K
+b (line_intercept)     -1.145       -0.122       -2.254       mV
+c (line_curvature)     0.1006       0.1003       0.1032       uV/K^2
+a_V (supply_slope)     0.754        1.114        0.464        uV/K/V
+b_V (supply_intercept) -0.2256      -0.3400      -0.1331      mV/V
+k (slope_step)         0.45416      0.45414      0.45417      %
+d (offset_step)        1.8900       1.8903       1.8898       mV
+m (dac_shape)          -0.0153      -0.0157      -0.0143
 ====================== ============ ============ ============ ===========
 
-V_ref is 1.8 V. The supply terms move the reading by 0.016 C at -40 C to
-0.028 C at 125 C between 1.62 V and 1.98 V at tt, against about 0.19 C before
-the OTA's output stage was cascoded.
+V_ref is 1.8 V. The supply terms move the reading by 0.009 C at -40 C and
+0.013 C at 125 C between 1.62 V and 1.98 V at tt.
 
 7.4 Agreement with the transistors
 ----------------------------------
@@ -345,14 +346,24 @@ figure ``model.error_c``, at most 0.3 C at each corner.
 ==================== ============ ============ ============
 Figure               tt           slow_cold    fast_hot
 ==================== ============ ============ ============
-model.error_c        0.065 C      0.064 C      0.066 C
+model.error_c        0.066 C      0.066 C      0.067 C
 ==================== ============ ============ ============
 
-These come from the sign-off run of commit 865a337 (CI on a clean
-clone, core extracted). In the same run the two planted faults aimed at this
-row failed it at every corner: the DAC's bits 3 and 4 exchanged read 7.65 C,
-and the model's offset term with its sign reversed 20.8 C. A straight line without the square term missed by 0.24 C at
-tt during development, most of it at 25 C (see the design failure notes).
+The ripple record compares the channel's and the model's transfer from VDD
+to the reading, in C/V, channel first.
+
+==================== ================ ================ ================
+Frequency            tt               slow_cold        fast_hot
+==================== ================ ================ ================
+1 kHz                0.0935 / 0.0936  0.188 / 0.185    0.0627 / 0.0669
+100 kHz              1.93 / 1.93      2.09 / 2.11      1.84 / 1.85
+1 MHz                1.30 / 1.28      1.04 / 1.05      1.64 / 1.65
+==================== ================ ================ ================
+
+These come from the sign-off run of commit 4bef150 (CI on a clean
+clone, core extracted). In the same run the two planted faults aimed at this row failed it at every corner: the DAC's bits 3 and 4 exchanged read 7.65 C, and the model's offset term with its sign reversed 20.8 C. A straight line without the
+square term missed by 0.24 C at tt during development, most of it at 25 C
+(see the design failure notes).
 
 7.5 Records from the model
 --------------------------

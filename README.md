@@ -84,9 +84,9 @@ The same run printed these supporting figures.
 | Trimmed codes, slope / offset | 15 / 18 | 15 / 18 | 15 / 18 | trim |
 | Worst ripple frequency / swing under 30 mV at 100 kHz | 79 kHz / 0.12 C | 32 kHz / 0.13 C | 100 kHz / 0.11 C | ripple |
 | Noise density at 1 Hz / 1 kHz / 100 kHz | 41.9 / 1.58 / 0.28 uV/rtHz | 43.0 / 1.64 / 0.22 uV/rtHz | 39.8 / 1.52 / 0.35 uV/rtHz | noise |
-| Model against transistors in ripple at 1 kHz / 100 kHz / 1 MHz | 0.094 / 0.094, 1.93 / 1.93, 1.30 / 1.29 C/V | 0.188 / 0.185, 2.09 / 2.11, 1.04 / 1.05 C/V | 0.063 / 0.067, 1.84 / 1.85, 1.64 / 1.65 C/V | model |
+| Model against transistors in ripple at 1 kHz / 100 kHz / 1 MHz | 0.094 / 0.094, 1.93 / 1.93, 1.30 / 1.28 C/V | 0.188 / 0.185, 2.09 / 2.11, 1.04 / 1.05 C/V | 0.063 / 0.067, 1.84 / 1.85, 1.64 / 1.65 C/V | model |
 
-FAULTS_PLACEHOLDER
+The planted faults were caught as follows: the OTA's Miller network returned to VSS gave 504 C/V to 630 C/V of supply ripple, the buffer's input filter on its feedback input gave 0.195 C to 0.280 C rms of noise, the buffer's Miller capacitor halved gave 41.4 deg at fast_hot, the DAC's bits 3 and 4 exchanged gave an offset span of -7.5 C, the reference leg's start-up removed gave 212 us at slow_cold, and Q1 at a corner of the array gave a gradient shift of 7.56 C. The same slip of the DAC's bits gave a model difference of 7.65 C, and the model's offset term with its sign reversed 20.8 C. The core start-up removed is a listed miss: the 1 ms ramp settled within the row without it.
 
 The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup ripple`) at commit 4e9a61a, with the core extracted from its layout. The start-up bench was run again at the crossings at commit 4bef150, after the OTA's start-up gained the source that turns its output device off, which is off in operation and leaves the other benches' figures as they were. Every row was met there except the start-up at ss_hot, 70.7 us against 50 us, which is listed in `signoff/pending` as `crossing_ss_hot_startup`: the buffer's input filter takes the tap tree's resistance, which is highest at ss and 125 C, and a smaller capacitor would break the noise row at fast_hot. The start-up runs are at 1.62 V.
 
@@ -155,7 +155,7 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 Today the channel's verdict is `SIGNOFF OPEN`. Every item that is not met yet is listed with its reason in `signoff/pending`, which CI prints. The planted fault `core_startup_removed` is a listed miss, which blocks `SIGNOFF PASS` and the release: the core starts without its start-up at every corner tried, because with any small equal leakage into A and B, Q1 at eight times the current density puts A above B and the OTA pulls VG down by itself. The start-up stays in the product. No supply ramp was found in which the core needs it, but a start-up too weak against the OTA's new output device let one slow_cold mismatch sample's trim reading settle with the core off (design failure note 1.19).
 
-In the sign-off run of 865a337, `make test` took 58.9 minutes on 8 cores: the channel's configuration 58.7 minutes (spec group 31.8, planted faults 26.9) with the core's 7.5 minutes beside it. A release run of the same code shared the machine for the last 18 minutes. That misses the 30-minute aim, which is listed as `ci_time`.
+In the sign-off run of 4bef150, `make test` took 62.8 minutes on 8 cores with nothing else running for its first 50 minutes and a one-core crossing run beside it for its first 5: the channel's configuration 62.8 minutes (spec group 39.4, planted faults 23.5) with the core's 8.7 minutes beside it. The ripple and noise benches and their two planted faults added to the run of 865a337. That misses the 30-minute aim, which is listed as `ci_time`.
 
 The trim bench (`benches/trim.tcl`) drives one ngspice process through a pipe, so that the readings at 25 C and 105 C and the sweeps share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`. A nominal corner run sweeps 1.62 V, 1.8 V and 1.98 V in 15 C steps. A mismatch sample is judged only on the yield row, so it takes its two trim readings and the errors at -40 C and 125 C at 1.62 V. The bench tells the two apart by `SIGNOFF_SEED`, which signoff leaves empty for nominal runs.
 
