@@ -563,7 +563,7 @@ mode, which is not built yet, and stand open with it.
      - serious
      - The row is 0.15 C rms. The pole near 40 kHz keeps the 10 us ramp's
        settling at 36.3 / 46.9 / 30.2 us (bench runs of commit 4bef150).
-       The 1/f noise at 1 Hz is the pnp units' own (85 % of the power),
+       The 1/f noise at 1 Hz is the pnp units' own (84 % of the power),
        found by a per-device noise run, so more current in the OTA would
        not lower it.
      - Rows ``startup_settle`` and ``output_noise`` at every corner; the
