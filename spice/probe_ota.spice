@@ -113,8 +113,9 @@ xon  YO  NO  VSS VSS sky130_fd_pr__nfet_01v8     w=48  l=1  nf=4       ad=6.96 a
 * Output sink gate line
 * NO is kept off NB so that VG does not couple into every NB copy. I_B rises
 * by several percent per volt of VDD, and the sink passes that to VG above
-* the loop's crossover, so NO carries 20 pF to VSS. A slower filter left the
-* sink unbiased when the loop first needed it during start-up.
+* the loop's crossover, so NO carries 5 pF to VSS. 20 pF left the sink
+* unbiased when the loop first needed it, and the 10 us ramp took 64.6 us at
+* slow_cold with the buffer's input filter.
 xnop NP  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=4             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1 x I_B
 xnopc NO CP  NP  VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1             ad=4.64 as=4.64 pd=32.58 ps=32.58  $ holds xnop's VSD as VDD moves
 xnod NO  NO  VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=1             ad=0.58 as=0.58 pd=4.58  ps=4.58   $ xon density
