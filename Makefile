@@ -7,7 +7,7 @@ CONFIG  ?= signoff/gorse_probe.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= transfer
 CORNER  ?= tt
-BENCHES := transfer untrimmed span startup startup_slow loop buffer reference idd ripple noise trim gradient
+BENCHES := transfer untrimmed span startup startup_slow dead_release loop buffer reference idd ripple ripple_shift noise trim gradient model_codes
 SIGNOFF_CORES := gorse_probe=7 probe_core=1
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -88,7 +88,7 @@ core: layout
 # ------------------------------------------------------------------------------
 
 CROSSINGS        := ss_cold_lowres,ss_hot,ff_cold,ff_hot_low_supply,ff_highres
-CROSSING_BENCHES := loop span buffer reference startup ripple
+CROSSING_BENCHES := loop span buffer reference startup dead_release ripple ripple_shift
 CROSSING_CORES   ?= 6
 
 crossings: layout
@@ -131,7 +131,7 @@ records: layout model
 
 records-supply: layout model
 	@mkdir -p build/records
-	set -o pipefail; time signoff sim $(RECORDS) ripple noise \
+	set -o pipefail; time signoff sim $(RECORDS) ripple ripple_shift noise \
 	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/supply \
 	  2>&1 | tee build/records/supply.log
 

@@ -6,12 +6,15 @@
 .param slope=16 offset=16
 .include benches/channel_codes.inc
 .include benches/channel_open.inc
+.include benches/channel_open_nodeset.inc
 .option num_threads=1
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 .control
+alterparam ns_temp = $temp
+reset
 let high = @vsupply[dc]
 
 * ------------------------------------------------------------------------------

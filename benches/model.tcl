@@ -49,52 +49,42 @@ set fit_tolerance     0.01
 set deck [file join $work channel.sp]
 deck $deck "gorse-probe model extraction"
 start $deck
-set probes {v(vout) v(xdut.db) v(xdut.e)}
 
 proc seconds {start} {
     format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]
 }
 
-# supply transfer at the corner, codes 16, which also checks the core
+# Supply transfer at the corner, codes 16. The point is solved first, so
+# that the AC run's own operating point starts from its nets.
 set start [clock milliseconds]
-pins $corner_vdd 16 16
+solve $corner_temp $corner_vdd 16 16
+prepare $corner_temp $corner_vdd 16 16
 set transfer [supply_transfer 16 16 $transfer_analysis $transfer_rows]
 puts "channel supply transfer at $corner_vdd V: $transfer_rows points in [seconds $start] s"
 
-# Readings at the three temperatures, one supply and one code pair. The
-# temperatures are not evenly spaced, so the ends and the middle are two runs.
+# Readings at the three temperatures, one supply and one code pair, taken
+# from the end nearest the last point solved.
 proc readings {supply slope offset} {
-    global probes temps
-    lassign $temps cold room hot
+    global temps
     set start [clock milliseconds]
-    pins $supply $slope $offset
-    set ends [sweep "dc temp $cold $hot [expr {$hot - $cold}]" $probes 2]
-    set middle [sweep "dc temp $room $room 1" $probes 1]
-    set data [list [lindex $ends 0] [lindex $middle 0] [lindex $ends 1]]
-    core_rows $data 2 "at $supply V, codes $slope and $offset"
-    set values {}
-    foreach row $data temp $temps {
-        if {abs([lindex $row 0] - $temp) > 1e-6} {
-            fail "sweep row at [lindex $row 0] C, not $temp C"
-        }
-        lappend values [lindex $row 1]
+    set order $temps
+    if {abs([lindex $temps end] - [last_temp]) < abs([lindex $temps 0] - [last_temp])} {
+        set order [lreverse $temps]
     }
+    foreach temp $order {
+        set at($temp) [dict get [solve $temp $supply $slope $offset] vout]
+    }
+    set values [lmap temp $temps {set at($temp)}]
     puts "channel codes $slope $offset at $supply V: [join [lmap temp $temps value $values {format {%.0f C %.6f V} $temp $value}] {, }] ([seconds $start] s)"
     return $values
 }
 
-# One reading at one temperature.
+# one reading at one temperature
 proc reading {supply slope offset temp} {
-    global probes
     set start [clock milliseconds]
-    pins $supply $slope $offset
-    set data [sweep "dc temp $temp $temp 1" $probes 1]
-    core_rows $data 2 "at $temp C, codes $slope and $offset"
-    if {abs([lindex $data 0 0] - $temp) > 1e-6} {
-        fail "sweep row at [lindex $data 0 0] C, not $temp C"
-    }
-    puts "channel codes $slope $offset at $supply V: [format {%.0f C %.6f V} $temp [lindex $data 0 1]] ([seconds $start] s)"
-    return [lindex $data 0 1]
+    set value [dict get [solve $temp $supply $slope $offset] vout]
+    puts "channel codes $slope $offset at $supply V: [format {%.0f C %.6f V} $temp $value] ([seconds $start] s)"
+    return $value
 }
 
 # untrimmed line at each supply
@@ -123,6 +113,9 @@ foreach pair $comparisons temp $beyond_temps {
     set beyond($pair) [reading $beyond_supply {*}$pair $temp]
 }
 finish
+lassign [solved_counts] points stepped
+puts "points = $points"
+puts "stepped_points = $stepped"
 
 # ------------------------------------------------------------------------------
 # Parameters

@@ -5,12 +5,15 @@
 
 .param slope=16 offset=16
 .include benches/channel.inc
+.include benches/channel_nodeset.inc
 .option num_threads=1
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
 
 .control
+alterparam ns_temp = $temp
+reset
 op
 
 * core current check

@@ -36,8 +36,9 @@ set sweep_step 15.0
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
-# The code pins are moved with alter, so the trim readings and every sweep
-# see one mismatch draw.
+# The code pins are moved with alter and the starting guesses with alterparam
+# and reset, which keep the mismatch draw, so the trim readings and every
+# point see one draw.
 
 set deck [file join $work trim.sp]
 deck $deck "gorse-probe trim run"
@@ -47,16 +48,17 @@ proc error_c {vout temp} {
     expr {$vout / 2.0e-3 - 273.15 - $temp}
 }
 
-set probes {v(vout) v(tj) v(xdut.db) v(xdut.e)}
+# one row of a point: temperature, VOUT, junction, DB and E
+proc point {temp supply slope offset} {
+    set values [solve $temp $supply $slope $offset]
+    list $temp [dict get $values vout] [dict get $values tj] [dict get $values xdut.db] [dict get $values xdut.e]
+}
 
 # ------------------------------------------------------------------------------
 # Readings at the trim temperatures
 # ------------------------------------------------------------------------------
 
-pins $corner_vdd 16 16
-core_alive
-set readings [sweep "dc temp [lindex $trim_temps 0] [lindex $trim_temps 1] [expr {[lindex $trim_temps 1] - [lindex $trim_temps 0]}]" $probes 2]
-core_rows $readings 3 "at a trim reading"
+set readings [lmap temp $trim_temps {point $temp $corner_vdd 16 16}]
 set reference [expr {([ptat_ratio [lindex $readings 0] 3] + [ptat_ratio [lindex $readings 1] 3]) / 2.0}]
 if {[off_line $readings 3 $reference] ne ""} {
     fail "the two trim readings disagree on the core current per kelvin"
@@ -64,7 +66,7 @@ if {[off_line $readings 3 $reference] ne ""} {
 
 set pairs {}
 foreach row $readings {
-    lassign $row scale vout temp
+    lassign $row temp vout
     lappend pairs [list $vout $temp]
     puts "reading_[format %.0f $temp]_v = [format %.7f $vout]"
 }
@@ -80,83 +82,38 @@ puts "predicted_error_c = [format %.4f [dict get $result peak_error_c]]"
 # ------------------------------------------------------------------------------
 # Errors with the trimmed codes
 # ------------------------------------------------------------------------------
-# Every temperature point of the channel restarts with gmin stepping under
-# the kit's set-up, about 3 s each. A mismatch sample is judged on the yield
-# alone, so it takes only the two ends at the lowest supply. The nominal run
-# sweeps every supply in 15 C steps.
+# A mismatch sample is judged on the yield alone, so it takes only the two
+# ends at the lowest supply. The nominal run takes every supply in 15 C steps,
+# each sweep starting at the end nearest the last point solved, so that every
+# guess is moved as little as possible. A point off the core's PTAT line, or
+# with a gain away from the rest of its sweep, is a false operating point, and
+# the bench fails on it.
 
-# A point off the core's PTAT line, or with a gain away from the rest of its
-# sweep, is a false operating point. The circuit is then reset, which drops
-# the solution that the earlier sweeps left behind and keeps the mismatch
-# draw, and solved from a fresh operating point at the same pins: first the
-# whole sweep from the hot end down, then each point that is still off on its
-# own. The same sweep upwards from a reset gave the same false point. The
-# bench fails if a point stays off.
-proc off_points {data} {
-    global reference
-    lsort -integer -unique [concat [off_line $data 3 $reference] [off_gain $data 1 3]]
-}
-
-proc fresh_start {supply} {
-    global slope offset
-    send "reset"
-    pins $supply $slope $offset
-    core_alive
-}
-
-proc note_off {off data supply action} {
-    set temps [lmap index $off {format %.1f [lindex $data $index 0]}]
-    puts "note: points at [join $temps {, }] C and $supply V off the channel's line, $action"
-}
-
-proc resolve_off_line {data supply low high step} {
-    global probes
-    set rows [llength $data]
-    set off [off_points $data]
-    if {$off eq ""} {
-        return $data
-    }
-    note_off $off $data $supply "swept again downwards after a reset"
-    fresh_start $supply
-    set data [lreverse [sweep "dc temp $high $low -$step" $probes $rows]]
-    core_rows $data 3 "at $supply V"
-
-    set off [off_points $data]
-    if {$off eq ""} {
-        return $data
-    }
-    note_off $off $data $supply "solved one by one after a reset"
-    fresh_start $supply
-    foreach index $off {
-        set temp [lindex $data $index 0]
-        lset data $index [lindex [sweep "dc temp $temp $temp 1" $probes 1] 0]
-    }
-    core_rows $data 3 "at $supply V"
-
-    set off [off_points $data]
-    if {$off ne ""} {
-        set temps [lmap index $off {format %.1f [lindex $data $index 0]}]
-        fail "points at [join $temps {, }] C and $supply V stay off the channel's line"
-    }
-    return $data
-}
+set last_temp [lindex $trim_temps end]
 
 proc errors_over {supply step} {
-    global slope offset probes t_low t_high temps
-    pins $supply $slope $offset
-    set rows [expr {int(round(($t_high - $t_low) / $step)) + 1}]
-    set data [sweep "dc temp $t_low $t_high $step" $probes $rows]
-    core_rows $data 3 "at $supply V"
-    set data [resolve_off_line $data $supply $t_low $t_high $step]
-    foreach row [list [lindex $data 0] [lindex $data end]] end [list $t_low $t_high] {
-        if {abs([lindex $row 2] - $end) > 1e-6} {
-            fail "sweep at $supply V ends at [lindex $row 2] C, not $end C"
-        }
+    global slope offset t_low t_high temps reference last_temp
+    set count [expr {int(round(($t_high - $t_low) / $step)) + 1}]
+    set order {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend order [expr {$t_low + $index * $step}]
     }
+    if {abs($t_high - $last_temp) < abs($t_low - $last_temp)} {
+        set order [lreverse $order]
+    }
+    set data [lsort -real -index 0 [lmap temp $order {point $temp $supply $slope $offset}]]
+    set last_temp [lindex $order end]
+
+    set off [lsort -integer -unique [concat [off_line $data 3 $reference] [off_gain $data 1 3]]]
+    if {$off ne ""} {
+        set listed [lmap index $off {format %.1f [lindex $data $index 0]}]
+        fail "points at [join $listed {, }] C and $supply V lie off the channel's line"
+    }
+
     set errors {}
     set temps {}
     foreach row $data {
-        lassign $row scale vout temp
+        lassign $row temp vout
         lappend errors [error_c $vout $temp]
         lappend temps $temp
     }
@@ -180,6 +137,9 @@ if {$sample} {
     }
 }
 finish
+lassign [solved_counts] points stepped
+puts "points = $points"
+puts "stepped_points = $stepped"
 
 set ends [list [lindex $errors($low) 0] [lindex $errors($low) end]]
 puts "end_error_c = [format %.4f [peak $ends]]"

@@ -5,12 +5,15 @@
 
 .param slope=16 offset=16
 .include benches/channel.inc
+.include benches/channel_nodeset.inc
 .option num_threads=1
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 .control
+alterparam ns_temp = $temp
+reset
 save v(vout) v(tj) v(xdut.db) v(xdut.e)
 op
 

@@ -637,3 +637,68 @@ stage's headroom at ss_cold_lowres and ff_hot_low_supply, where the lower
 sink device has 0.095 V against a saturation voltage of 0.067 V. It noted
 that the MIM filter units' plate order should be checked when the buffer
 is drawn, since the model has no bottom-plate parasitic.
+
+9. Review of the channel beside a power stage
+=============================================
+
+The whole project was reviewed again at commit cdbd94f, with small decks on
+the schematic core at slow_cold and fast_hot and a clean-clone CI run. The
+table gives the findings that concern the channel's dead states, its
+operating points and its sign-off time, with the run or test that covers
+each. R40 to R42 belong to the settling and accuracy work and R43 to R47 to
+the drawing of the whole channel, and stand open with it.
+
+.. list-table:: Findings R37 to R39
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R37
+     - From a dead core at a held supply (VG 1.59 V, X2 0.05 V, A, DB and
+       E at 0 V, slow_cold, 1.62 V) the channel without its core start-up
+       read 44.6 mV after 100 us. No bench started the channel there, so
+       the planted fault that removes the start-up could not fail.
+     - serious
+     - The start-up stays. The dead-release bench holds the core dead for
+       the operating point only and releases it at a held supply: 29.1 /
+       43.5 / 27.8 us at tt / slow_cold / fast_hot (bench runs on the
+       extracted core). Without the start-up the core stays dead at
+       slow_cold and starts by leakage only after about 230 us at fast_hot
+       and about 130 us at ss, high R, 105 C.
+     - Row ``dead_core_release`` at every corner (dead_release bench);
+       planted fault ``core_startup_removed``.
+   * - R38
+     - The trim bench's point at 1.8 V, 95 C at fast_hot had the core right
+       and VOUT 71 C low, and ngspice's transient fallback returned the
+       noise deck 29.6 C low with the reference loop unsettled.
+     - serious
+     - The point did not come back: a plain ``.dc TEMP`` sweep at fast_hot,
+       1.8 V, codes 15 and 18, and the trim bench in its own order both
+       read +0.32 C at 95 C, with no fallback. Its 80 C, 95 C and 110 C
+       points were reached only by source stepping, one failure short of
+       the fallback. Every run now sets ``optran 1 1 1 0 0 0``, so an
+       operating point that stepping cannot reach is an error. The noise
+       deck with gmin stepping off then stops with that error, where the
+       default fallback gave 0.738 V (29.2 C low, Z 60 mV above A) and a
+       noise figure that passed. The trim bench no longer sweeps
+       ``.dc TEMP`` (plan change P15) and keeps its check of every point.
+       The 1.98 V points were solver artefacts: with the core loop opened
+       at VG the OTA's output less VG changes sign once, at 0.885 V.
+     - ``[spice] init`` in ``signoff/gorse_probe.toml``; the trim bench's
+       check of the PTAT line and the gain; design failure note 4.20.
+   * - R39
+     - Every operating point cost 15 s to 30 s of gmin stepping, and CI
+       took 38.1 minutes and about 180 CPU minutes at cdbd94f.
+     - serious
+     - The cause is the direct solution's narrow reach (design failure
+       note 4.17), not a node without a DC path. Starting guesses on 28
+       nets are given by formula in temperature and supply, and the Tcl
+       benches move them from point to point (plan change P15). No point
+       of the trim bench steps at tt or fast_hot, where 8 of 38 stepped
+       with guesses on 13 nets.
+     - CI time printed by ``.ci/run``; ``stepped_points`` printed by the
+       trim, model and span benches; ``tests/pipe.test`` (guesses).

@@ -53,8 +53,8 @@ schematic at the corner named, or from the extracted core where a note says so.
    a Q2 unit puts VA above VB, so the OTA pulls VG down by itself and the
    zero-current state is not a resting point of this loop. The planted fault
    that removes the start-up therefore does not fail startup_slow_ramp. The
-   start-up stays in the product, and the fault stays on the pending list as
-   a miss.
+   start-up stays in the product. From a dead core at a held supply it is
+   needed (note 4.21).
 
 1.9 Bias reference slow to start at slow_cold
    The start-up device pulled PB into NB. At ss and -40 C a trickle lifted NB
@@ -451,6 +451,86 @@ schematic at the corner named, or from the extracted core where a note says so.
    downwards from a fresh operating point, then point by point, and the
    bench fails if a point stays off. The same sweep upwards after a reset
    gave the same false point at 95 C.
+
+4.17 Every operating point stepped
+   Each operating point of the channel cost 1500 to 2800 iterations of
+   dynamic gmin stepping, 15 s to 30 s, and under the kit's set-up each
+   point of a ``.dc TEMP`` sweep starts afresh, so the trim bench took about
+   13 minutes a corner. With gmin and source stepping and the transient
+   fallback off (``optran 1 0 0 0 0 0``), the direct iteration from
+   ngspice's own start diverged within its 100 iterations: the output mirror
+   units' source nodes in the extracted core reached 1.9 MV and the OTA's
+   first stage and the trim network's PTAT stacks followed (tt, no
+   mismatch). No node lacks a DC path. The direct solution converges only
+   from close by: exact values of the top nets and the OTA's X1 and X2
+   converged in 23 iterations, but 30 mV of random error on those nets, or
+   2 mV between A and DB, fell back to stepping, and 30 mV on every net of
+   the same set at fast_hot failed the same way. Where it failed from 30 mV,
+   the last iterations swung the reference amplifier's 70 nA tail stack
+   (its inner nodes between -6 V and 28 V) and its diode node. One tail
+   device of W = 0.42, L = 20 in place of the stack of six kept the
+   iteration from converging at tt and failed every step at slow_cold
+   (304 s, then a failed transient fallback), so the stack stays. Raising
+   the iteration limits, spice3 gmin steps from 2 to 16 and source stepping
+   alone changed nothing (1472 to 1788 iterations at tt). Starting guesses
+   on 28 nets (the top nets, the OTA's inner nets, the reference leg's and
+   the trim network's bias nets) converged from 5 mV of error on every
+   seed tried, so they are given by formula in temperature and supply in
+   ``benches/channel_guess.inc``, and the Tcl benches move them from the
+   points already solved to each new point through ``alterparam`` and
+   ``reset``, which keep the mismatch draw. The trim bench's 38 points at
+   fast_hot then took 2.3 minutes with none stepping, the model bench at tt
+   1.5 minutes against 9.1 minutes, and the untrimmed transfer 46 s.
+
+4.19 A point's reading depended on its guess
+   Under the header's ``reltol`` of 1e-4 a solved point can lie up to
+   30 uV (0.015 C) from the solution, depending on where the iteration
+   started. At fast_hot, -40 C, 1.62 V, codes 15 and 18, VOUT was
+   0.46736979 V after the sweep down from 125 C, 0.46733996 V from a guess
+   at that point alone, and 0.46733979 V at ``reltol`` 1e-7, and the error
+   after trim read 0.535 C instead of 0.520 C. The Tcl benches solve every
+   point at 1e-5, which agrees with 1e-7 within 0.1 uV and adds about 0.2 s
+   a point. Readings of the model bench at tt differ from the stepped ones
+   within 2 uV except one point at 125 C, 19 uV.
+
+4.18 A loop variable hid the deck's temperature
+   The transfer bench's first loop over temperature named its variable
+   ``temp``, which replaced ngspice's own variable of that name, and
+   ``option temp`` then refused it. The loop variable is ``celsius``. Its
+   results were kept in vectors made before the first analysis, because a
+   vector made later belongs to one operating point's plot and is gone
+   after the next.
+
+4.20 The transient fallback passed an unsettled point
+   With gmin stepping off (``gminsteps=0 srcsteps=20``), the noise deck at
+   fast_hot failed source stepping and fell back to ngspice's 10 us
+   pseudo-transient, which returned VOUT 0.738 V (29.2 C low) with Z 60 mV
+   above A, and its noise integral of 0.126 C rms would have passed the
+   row. Every run now sets ``optran 1 1 1 0 0 0``, which turns that
+   fallback into an error, and the same deck then stops. A 1 ms
+   pseudo-transient (``optran 1 1 1 1u 1m 0``) settled every node within
+   0.11 mV of the stepped point, but the noise run on it read 28.9 uV/rtHz
+   at 1 Hz against 39.8 uV/rtHz, so it is not used. The trim bench's false
+   point at 1.8 V and 95 C (note 4.16) did not come back at fast_hot with
+   codes 15 and 18, neither in a plain ``.dc TEMP`` sweep nor in the trim
+   bench of commit cdbd94f, both +0.32 C there. In the plain sweep the
+   80 C, 95 C and 110 C points failed both gmin steppings and were reached
+   by source stepping alone, which once found a second operating point
+   (note 4.11). No transient was run from that point, because it did not
+   appear.
+
+4.21 The start-up fault was aimed at a ramp
+   The planted fault that removes the core start-up could never fail the
+   1 ms ramp row, because the ramp starts the core through displacement
+   currents. From a dead core at a held supply (VG 30 mV below VDD, X2 at
+   0.05 V, A, DB and E at 0 V, then released) the core without its
+   start-up stays dead at slow_cold (reading -250 C after 150 us) and
+   starts by leakage after about 230 us at fast_hot and 130 us at ss, high
+   R, 105 C, 1.62 V, where the leakage leaves A about 19 mV above DB and
+   the OTA slowly pulls VG down. The dead-release bench starts there and
+   the fault is aimed at its row. With the start-up the reading overshoots
+   by 39 C at slow_cold near 17 us, because the start-up pulls VG to
+   0.19 V, below its settled 0.35 V, before the loop takes over.
 
 5. Layout
 =========

@@ -170,3 +170,26 @@ tt (1.8 V, 25 C) unless a corner is named.
        VDD.
      - DO lies above every tap and does not follow the supply. On VDD the 62
        wells coupled ripple into the tap path through their junctions.
+   * - P15
+     - Plan section 5: every bench that sweeps temperature uses one ngspice
+       process with ``.dc TEMP`` and VDD sweeps from an operating point
+       whose core current is checked.
+     - Every operating point of the channel is solved on its own, from
+       starting guesses (``.nodeset``) on 28 nets: the top nets, the OTA's
+       inner nets, and the reference leg's and the trim network's bias nets.
+       ``benches/channel_guess.inc`` gives them by formula in temperature
+       and supply. The trim, model and span benches solve their points in
+       one ngspice process and move the guesses from the points already
+       solved to each new point (``alterparam`` and ``reset``, which keep
+       the mismatch draw); the transfer bench loops over temperature with
+       ``op``; the other decks set the guesses to the corner's temperature
+       before their first analysis. Every point's core current is checked,
+       the trim bench still fails a point off the core's PTAT line or off
+       its sweep's gain, and a point reached through the transient fallback
+       fails the Tcl benches.
+     - Under the kit's set-up each ``.dc TEMP`` point restarts with 1500 to
+       2800 iterations of gmin stepping (15 s to 30 s), while from guesses
+       within a few millivolts the direct solution converges in 15 to 40
+       iterations. The trim bench at fast_hot fell from about 13 minutes to
+       2.3 minutes with no point stepping, and its re-solving of false
+       points after a reset is gone (design failure note 4.17).

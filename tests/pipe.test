@@ -1,5 +1,5 @@
 # ==============================================================================
-# pipe.test   tests of the false operating point check
+# pipe.test   tests of the false-point check and the guesses
 # ==============================================================================
 
 package require tcltest 2.5
@@ -99,5 +99,74 @@ test gain-garbled {a row that is not numeric is refused} -body {
 test gain-empty {no rows are refused} -body {
     ::gorse::pipe::off_gain {} 1 3
 } -returnCodes error -match glob -result {no rows}
+
+# ------------------------------------------------------------------------------
+# Starting guesses
+# ------------------------------------------------------------------------------
+
+# a solved point whose nets are linear in temperature and follow the supply
+proc point {temp supply slope offset} {
+    set values {}
+    foreach {net parameter drift} $::gorse::pipe::guesses {
+        set value [expr {0.5 + $drift * $temp}]
+        if {$net in $::gorse::pipe::supply_nets} {
+            set value [expr {$value + $supply}]
+        }
+        dict set values $net $value
+    }
+    list $temp $supply $slope $offset $values
+}
+
+proc guess {points temp supply slope offset net} {
+    set ::gorse::pipe::solved $points
+    set guess [::gorse::pipe::predict $temp $supply $slope $offset]
+    format %.6f [dict get $guess $net]
+}
+
+test guess-none {the first point has no guess} -body {
+    set ::gorse::pipe::solved {}
+    ::gorse::pipe::predict 25 1.8 16 16
+} -result {}
+
+test guess-line {a group of two points is extended along its line} -body {
+    guess [list [point 25 1.8 16 16] [point 105 1.8 16 16]] -40 1.8 16 16 xdut.a
+} -result [format %.6f [expr {0.5 + 1.83e-3 * 40}]]
+
+test guess-line-order {the line does not depend on the order of its points} -body {
+    list [guess [list [point 105 1.8 16 16] [point 25 1.8 16 16] [point 65 1.8 16 16]] 125 1.8 16 16 vout] \
+         [guess [list [point 65 1.8 16 16] [point 25 1.8 16 16] [point 105 1.8 16 16]] 125 1.8 16 16 vout]
+} -result [lrepeat 2 [format %.6f [expr {0.5 + 2.0e-3 * 125}]]]
+
+test guess-drift {a single point is moved along the design's drift} -body {
+    guess [list [point 25 1.8 16 16]] 40 1.8 16 16 xdut.pz
+} -result [format %.6f [expr {0.5 + 1.8 + 1.90e-3 * 40}]]
+
+test guess-supply {VDD-referred nets follow the supply, others do not} -body {
+    set points [list [point 25 1.62 16 16] [point 105 1.62 16 16]]
+    list [guess $points 25 1.98 16 16 xdut.vg] [guess $points 25 1.98 16 16 xdut.a]
+} -result [list [format %.6f [expr {0.5 + 1.98 + 1.02e-3 * 25}]] [format %.6f [expr {0.5 - 1.83e-3 * 25}]]]
+
+test guess-codes {the output follows both codes, DO only the offset code} -body {
+    set points [list [point 25 1.8 16 16] [point 105 1.8 16 16]]
+    list [guess $points 25 1.8 20 16 vout] [guess $points 25 1.8 16 20 vout] \
+         [guess $points 25 1.8 20 16 xdut.do] [guess $points 25 1.8 16 20 xdut.do]
+} -result [list [format %.6f [expr {0.55 * (1.0 + 4 * 0.004545)}]] [format %.6f [expr {0.55 + 4 * 1.892e-3}]] \
+               [format %.6f [expr {0.5 + 2.136e-3 * 25}]] [format %.6f [expr {0.5 + 2.136e-3 * 25 + 4 * 1.892e-3}]]]
+
+test guess-codes-back {a point at other codes is moved back to 16 first} -body {
+    guess [list [point 25 1.8 20 20] [point 105 1.8 20 20]] 25 1.8 16 16 vout
+} -result [format %.6f [expr {(0.55 - 4 * 1.892e-3) / (1.0 + 4 * 0.004545)}]]
+
+test guess-own-group {a point's own group wins over a larger one} -body {
+    set points [list [point 25 1.8 16 16] [point 65 1.8 16 16] [point 105 1.8 16 16] \
+                     [point 25 1.8 15 18] [point 45 1.8 15 18]]
+    lset points 3 4 [dict replace [lindex $points 3 4] vout 0.6]
+    lset points 4 4 [dict replace [lindex $points 4 4] vout 0.64]
+    guess $points 85 1.8 15 18 vout
+} -result [format %.6f 0.72]
+
+test guess-same-temperature {two points at one temperature fall back to the drift} -body {
+    guess [list [point 25 1.8 16 16] [point 25 1.8 16 16]] 45 1.8 16 16 xdut.a
+} -result [format %.6f [expr {0.5 - 1.83e-3 * 45}]]
 
 cleanupTests
