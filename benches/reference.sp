@@ -56,40 +56,60 @@ wrdata tian_reference.txt {$first}.vx {$first}.ix vx ix
 * R_foot is 12 resistor units and R1 is 8, so I_U * R1 is 8/12 of the step.
 
 * Vectors belong to the plot that made them, so the readings are carried
-* from one single-point run to the next in string variables.
+* from one operating point to the next in string variables. Each point is
+* solved from the guesses at its temperature, and the reset that sets them
+* drops the code pin's alter, which is made again after it.
 let level = @vsupply[dc]
 set high = "$&level"
 
+alterparam ns_temp = -40
+reset
+option temp=-40
 alter voffset0 dc = 0
-dc temp -40 -40 1
+op
 let foot = v(xdut.xtrim.foot)
 let kelvin = v(tj) + 273.15
 set mid_cold = "$&foot"
 set kelvin_cold = "$&kelvin"
+alterparam ns_temp = -40
+reset
+option temp=-40
 alter voffset0 dc = $high
-dc temp -40 -40 1
+op
 let foot = v(xdut.xtrim.foot)
 set up_cold = "$&foot"
 
+alterparam ns_temp = 25
+reset
+option temp=25
 alter voffset0 dc = 0
-dc temp 25 25 1
+op
 let foot = v(xdut.xtrim.foot)
 let kelvin = v(tj) + 273.15
 set mid_room = "$&foot"
 set kelvin_room = "$&kelvin"
+alterparam ns_temp = 25
+reset
+option temp=25
 alter voffset0 dc = $high
-dc temp 25 25 1
+op
 let foot = v(xdut.xtrim.foot)
 set up_room = "$&foot"
 
+alterparam ns_temp = 125
+reset
+option temp=125
 alter voffset0 dc = 0
-dc temp 125 125 1
+op
 let foot = v(xdut.xtrim.foot)
 let kelvin = v(tj) + 273.15
 set mid_hot = "$&foot"
 set kelvin_hot = "$&kelvin"
+alterparam ns_temp = 125
+reset
+option temp=125
 alter voffset0 dc = $high
-dc temp 125 125 1
+op
 let foot = v(xdut.xtrim.foot)
 set up_hot = "$&foot"
 
