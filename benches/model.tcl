@@ -113,9 +113,10 @@ foreach pair $comparisons temp $beyond_temps {
     set beyond($pair) [reading $beyond_supply {*}$pair $temp]
 }
 finish
-lassign [solved_counts] points stepped
+lassign [solved_counts] points stepped retried
 puts "points = $points"
 puts "stepped_points = $stepped"
+puts "retried_points = $retried"
 
 # ------------------------------------------------------------------------------
 # Parameters

@@ -78,6 +78,7 @@ namespace eval ::gorse::pipe {
     # solved points, and how many of them still needed gmin or source stepping
     variable solved  {}
     variable stepped 0
+    variable retried 0
 }
 
 proc ::gorse::pipe::fail {message} {
@@ -137,7 +138,7 @@ proc ::gorse::pipe::start {deck} {
     send "set wr_vecnames"
 }
 
-proc ::gorse::pipe::send {command} {
+proc ::gorse::pipe::send {command {tolerated {}}} {
     variable spice
     variable log
     puts $spice $command
@@ -147,6 +148,10 @@ proc ::gorse::pipe::send {command} {
         puts $log $line
         if {$line eq "@@end"} {
             return $lines
+        }
+        if {$tolerated ne {} && [regexp $tolerated $line]} {
+            lappend lines $line
+            continue
         }
         if {[regexp -nocase {^\s*(error|doanalyses:)|aborted|too small|formula\(\) error|undefined parameter} $line]} {
             fail "ngspice: $line (after '$command')"
@@ -430,24 +435,9 @@ proc ::gorse::pipe::last_temp {} {
     lindex $solved end 0
 }
 
-# Solves one point and returns its nets as a dictionary, with tj. Fails on a
-# dead core, on the transient fallback (its end state can be unsettled) and
-# on a temperature that did not take.
-proc ::gorse::pipe::solve {temp supply slope offset} {
+# the guessed nets and tj of the last analysis
+proc ::gorse::pipe::read_nets {} {
     variable guesses
-    variable solved
-    variable stepped
-    variable core_floor
-
-    prepare $temp $supply $slope $offset
-    set lines [send "op"]
-    if {[lsearch -regexp $lines {Transient op started}] >= 0} {
-        fail "the operating point at $temp C and $supply V came from the transient fallback"
-    }
-    if {[lsearch -regexp $lines {(gmin|source) stepping}] >= 0} {
-        incr stepped
-    }
-
     set nets [concat tj [lmap {net parameter drift} $guesses {set net}]]
     set printed [send "print [join [lmap net $nets {format v(%s) $net}]]"]
     set values {}
@@ -458,6 +448,49 @@ proc ::gorse::pipe::solve {temp supply slope offset} {
         }
         dict set values $net $value
     }
+    return $values
+}
+
+# Solves one point and returns its nets as a dictionary, with tj. Fails on a
+# dead core, on the transient fallback (its end state can be unsettled) and
+# on a temperature that did not take.
+proc ::gorse::pipe::solve {temp supply slope offset} {
+    variable guesses
+    variable solved
+    variable stepped
+    variable core_floor
+    variable reltol
+
+    # A point that no stepping reaches from its guess is solved once more
+    # from the end of a 1 ms pseudo-transient, which outlasts the reference
+    # leg's loop, and then by the usual iteration from that state. This
+    # happened in a fast_hot mismatch sample at 25 C.
+    prepare $temp $supply $slope $offset
+    set failed {could not be simulated|^doAnalyses: Too many iterations|^op simulation\(s\) aborted}
+    set lines [send "op" $failed]
+    if {[lsearch -regexp $lines $failed] >= 0} {
+        variable retried
+        incr retried
+        send "optran 0 0 0 1u 1m 0"
+        send "op"
+        set settled [read_nets]
+        send "optran 1 1 1 0 0 0"
+        foreach {net parameter drift} $guesses {
+            send "alterparam $parameter=[format %.6f [dict get $settled $net]]"
+        }
+        send "reset"
+        send "option temp=$temp reltol=$reltol"
+        pins $supply $slope $offset
+        set lines [send "op"]
+    }
+    if {[lsearch -regexp $lines {Transient op started}] >= 0} {
+        fail "the operating point at $temp C and $supply V came from the transient fallback"
+    }
+    if {[lsearch -regexp $lines {(gmin|source) stepping}] >= 0} {
+        incr stepped
+    }
+
+    set values [read_nets]
     if {abs([dict get $values tj] - $temp) > 1e-6} {
         fail "the point meant for $temp C was solved at [dict get $values tj] C"
     }
@@ -469,11 +502,12 @@ proc ::gorse::pipe::solve {temp supply slope offset} {
     return $values
 }
 
-# points solved, and how many of them stepped
+# points solved, how many of them stepped, and how many were solved again
 proc ::gorse::pipe::solved_counts {} {
     variable solved
     variable stepped
-    list [llength $solved] $stepped
+    variable retried
+    list [llength $solved] $stepped $retried
 }
 
 # ------------------------------------------------------------------------------

@@ -40,6 +40,7 @@ foreach {name slope} {slope_down 0 slope_up 31 slope_15 15 slope_17 17} {
 foreach {name offset} {offset_down 0 offset_up 31 offset_15 15 offset_17 17} {
     puts "${name}_c = [format %.5f [expr {($reading([list 16 $offset]) - $centre) / 2.0e-3}]]"
 }
-lassign [solved_counts] points stepped
+lassign [solved_counts] points stepped retried
 puts "points = $points"
 puts "stepped_points = $stepped"
+puts "retried_points = $retried"

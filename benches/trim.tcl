@@ -137,9 +137,10 @@ if {$sample} {
     }
 }
 finish
-lassign [solved_counts] points stepped
+lassign [solved_counts] points stepped retried
 puts "points = $points"
 puts "stepped_points = $stepped"
+puts "retried_points = $retried"
 
 set ends [list [lindex $errors($low) 0] [lindex $errors($low) end]]
 puts "end_error_c = [format %.4f [peak $ends]]"

@@ -123,6 +123,33 @@ slope and in degrees for the offset, and their limits are -6 % and +6 %,
 0.5 C of its final value. The last three rows are the project's own limits
 for the channel's place beside a switching power stage (section 8).
 
+4.1 Start-up
+------------
+
+The beta multiplier, the core loop and the DAC's reference leg each have a
+dead state and a start-up of their own. On a supply ramp the core starts
+through displacement currents,
+so the core start-up is shown from a dead core at a held supply: the core
+is held off for the initial solution only (VG 30 mV below VDD, the OTA's
+second-stage input at 0.05 V, A, DB and E at 0 V) and then released, with
+SLOPE = 16 and OFFSET = 24. The table gives the settling time until the
+reading stays within 0.5 C of its final value, the final reading less the
+junction and the eight DAC steps, and the largest reading above the final
+one, from the extracted core (@@RELEASE_RUN@@).
+
+=========================================== ============ ============ ============ ==========
+Figure                                      tt           slow_cold    fast_hot     Limit
+=========================================== ============ ============ ============ ==========
+@@RELEASE_ROWS@@
+=========================================== ============ ============ ============ ==========
+
+At slow_cold the start-up pulls VG to 0.19 V, below its settled 0.35 V,
+before the loop takes over, and the reading passes about 39 C above its
+final value near 17 us before it settles. Without the core start-up the
+core stays dead at slow_cold, and leakage starts it only after about
+230 us at fast_hot and about 130 us at ss, high R, 105 C and 1.62 V. The
+row is the project's own (``dead_core_release``, at most 50 us).
+
 5. Error budget
 ===============
 
@@ -579,27 +606,15 @@ slow_cold (trim).
 12. Open items
 ==============
 
-These items stand between the channel and a release. Each is listed with
-its reason in ``signoff/pending``.
+Every row of the specification is met, and the release runs give SIGNOFF
+PASS (README, section 6). These items are the project's own and are listed
+with their reasons in ``signoff/pending``.
 
-* The planted fault that removes the core's start-up is not caught. The core
-  starts without it at every corner tried, because any small equal leakage
-  into A and B puts A above B (Q1 runs at eight times the current density)
-  and the OTA then pulls VG down by itself. A DC solution with the core off
-  was found in one slow_cold mismatch sample's trim reading while the
-  start-up was too weak against the OTA's new output device (design failure
-  note 1.19), but no supply ramp of the start-up benches shows a dead core
-  without it. The start-up stays in the product, and this fault keeps the
-  channel's sign-off at SIGNOFF OPEN.
-* CI takes longer than the 30-minute aim (README, section 6).
 * The 10 us ramp settles in 70.7 us at the ss_hot crossing, because the
   buffer's input filter takes the tap tree's resistance, which is highest
   there, and a smaller capacitor would break the noise row at fast_hot.
 * With SLOPE = 31 the 10 us ramp settles in 50.6 us at slow_cold, against
   46.9 us at the start-up bench's own codes.
-
-These are not rows of the specification but limit the channel's use.
-
 * Only the core is drawn. The other four blocks are simulated as schematics
   with estimated wire loads, and their areas in section 9 are device areas.
 * The trim block's resistors and the core's emitter legs sit in different

@@ -129,7 +129,7 @@ make demo        # the untrimmed channel at tt, VOUT and the reading from -40 C 
 bash .ci/run     # installs what is missing, then runs make test
 ```
 
-`make test` builds the layout and the model, runs the Tcl unit tests (trim procedure, phase-margin and CMRR readers, gradient field, the probed copy against the top, and the model's thermal pin and codes in ngspice), prints the pending list, then runs `signoff run` on both configurations side by side, and repeats the unit tests' count last. `make demo` prints each temperature as it solves it.
+`make test` builds the layout and the model, runs the Tcl unit tests (trim procedure, phase-margin and CMRR readers, gradient field, the probed copy against the top, the benches' starting guesses, and the model's thermal pin and codes in ngspice), prints the pending list, then runs `signoff run` on both configurations side by side, and repeats the unit tests' count last. `bash .ci/run` then prints its wall and CPU minutes and the unit tests' count again. `make demo` prints each temperature as it solves it.
 
 | Target | What it does |
 |---|---|
@@ -143,7 +143,7 @@ bash .ci/run     # installs what is missing, then runs make test
 | `make model-records` | the model's error after trim in 1 C steps at every corner, its thermal step, and a trim over 1000 model channels |
 | `make plots` | `make records`, `make model-records`, then the datasheet curves in `doc/plots/` |
 | `make area` | each block's device area from its schematic |
-| `make BENCH CORNER=c` | one bench at one corner, for design work (BENCH is transfer, untrimmed, span, startup, startup_slow, loop, buffer, reference, idd, ripple, noise, trim or gradient) |
+| `make BENCH CORNER=c` | one bench at one corner, for design work (BENCH is transfer, untrimmed, span, startup, startup_slow, dead_release, loop, buffer, reference, idd, ripple, ripple_shift, noise, trim, gradient or model_codes) |
 | `make sim BENCH=model CORNER=c` | the model bench at one corner |
 | `make core CORNER=c` | the core's mirror-ratio bench |
 | `make signoff` | the full sign-off of `signoff/gorse_probe.toml` |
@@ -151,23 +151,49 @@ bash .ci/run     # installs what is missing, then runs make test
 
 ## 6. Sign-off
 
-The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Two configurations are signed off. `signoff/gorse_probe.toml` (kind models) holds every row of the specification and simulates the core from its extracted layout. `signoff/probe_core.toml` (kind analog) checks the drawn core for DRC, LVS and its one row, the output mirror's ratio. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml` and `signoff/probe_core.limits.toml`.
+The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Two configurations are signed off. `signoff/gorse_probe.toml` (kind models) holds every row of the specification and simulates the core from its extracted layout. `signoff/probe_core.toml` (kind analog) checks the drawn core for DRC, LVS and its one row, the output mirror's ratio. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml`, `signoff/probe_core.limits.toml` and `signoff/probe_trim.limits.toml`, the last for the trim network, which is not drawn yet and has no configuration.
 
-Today the channel's verdict is `SIGNOFF OPEN`. Every item that is not met yet is listed with its reason in `signoff/pending`, which CI prints. The planted fault `core_startup_removed` is a listed miss, which blocks `SIGNOFF PASS` and the release: the core starts without its start-up at every corner tried, because with any small equal leakage into A and B, Q1 at eight times the current density puts A above B and the OTA pulls VG down by itself. The start-up stays in the product. No supply ramp was found in which the core needs it, but a start-up too weak against the OTA's new output device let one slow_cold mismatch sample's trim reading settle with the core off (design failure note 1.19).
+@@VERDICT@@
 
-In the sign-off run of 4bef150, `make test` took 62.8 minutes on 8 cores with nothing else running for its first 50 minutes and a one-core crossing run beside it for its first 5: the channel's configuration 62.8 minutes (spec group 39.4, planted faults 23.5) with the core's 8.7 minutes beside it. The ripple and noise benches and their two planted faults added to the run of 865a337. That misses the 30-minute aim, which is listed as `ci_time`.
+Every item that is not built or met yet is listed with its reason in `signoff/pending`, which CI prints. These are the project's own rows: the shutdown mode, the whole-channel gradient, and the start-up at the top slope code and at the ss_hot crossing.
 
-The trim bench (`benches/trim.tcl`) drives one ngspice process through a pipe, so that the readings at 25 C and 105 C and the sweeps share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`. A nominal corner run sweeps 1.62 V, 1.8 V and 1.98 V in 15 C steps. A mismatch sample is judged only on the yield row, so it takes its two trim readings and the errors at -40 C and 125 C at 1.62 V. The bench tells the two apart by `SIGNOFF_SEED`, which signoff leaves empty for nominal runs.
+@@TIME@@
 
-The model bench (`benches/model.tcl`) drives the channel through the same pipe (`benches/pipe.tcl`). At each corner it reads the untrimmed line at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step at SLOPE = 20 and the offset step at OFFSET = 20 at 25 C and 125 C, and fits the model's parameters. It then runs the compiled model in ngspice at those parameters and compares it with the channel at the same three temperatures and two supplies at the code pairs (10, 26) and (23, 5), which the extraction never uses. The largest difference is `model.error_c`. Two planted faults aim at it: the DAC's bits 3 and 4 exchanged (`dac_bits_exchanged_model`) and the model's offset term with its sign reversed (`model_offset_reversed`).
+### 6.1 Operating points
 
-The ripple bench (`benches/ripple.sp`) drives VDD through 1 ohm with the code pins following it, as the logic that holds them shares the supply. Its AC run from 1 Hz to 1 MHz gives `worst_c_per_v`, the largest |VOUT / VDD| over 2.000 mV/K, and the frequency where it lies. Its transient puts 30 mV at 100 kHz on VDD from the settled operating point, lets the loops take up any rectified offset for six periods, and gives `mean_shift_c`, the mean reading over the last four whole periods less the reading without ripple, and `swing_c`. The noise bench (`benches/noise.sp`) runs `.noise` at VOUT with the 10 pF load, without KLU, and gives the density at 1 Hz, 1 kHz and 100 kHz and `rms_c`, the integral from 1 Hz to 10 MHz in degrees.
+The channel's direct solution converges only from within a few millivolts of its nets, and from ngspice's own start every operating point cost 1500 to 2800 iterations of gmin stepping (15 s to 30 s). Under the kit's set-up every point of a `.dc TEMP` sweep starts afresh. The benches therefore give ngspice starting guesses (`.nodeset`) on 28 nets, computed from temperature and supply by the formula in `benches/channel_guess.inc`, and solve every point on its own. The Tcl benches (`benches/trim.tcl`, `benches/model.tcl`, `benches/span.tcl`) drive one ngspice process through `benches/pipe.tcl` and move the guesses from the points already solved to each new point, along the line of the two nearest points of one supply and code pair, then to the new point's supply and codes. `alterparam` and `reset` move them and keep the mismatch draw. Each Tcl point is solved at a relative tolerance of 1e-5, because under the header's 1e-4 a point could land 30 uV from the solution depending on its guess. The transfer and reference benches solve their temperatures one by one from the formula, and the other decks set it to the corner's temperature before their first analysis. A guess that misses only costs the usual stepping. The Tcl benches print `points` and `stepped_points`, and in the sign-off run of @@COMMIT@@ no point of the nominal trim, model and span runs stepped.
 
-The trim bench checks every swept point for a false operating point, which gmin stepping can leave after a failed step: the voltage across R1's common half per kelvin must lie within 3 % of its value at the two trim readings, and VOUT over that voltage within 2 % of its sweep's median. A sweep with a point off either line is reset, which keeps the mismatch draw, and run again downwards from a fresh operating point, then point by point, and the bench fails if a point stays off. The bench prints a note for each such sweep.
+Every run sets `optran 1 1 1 0 0 0` through `[spice] init`, so an operating point that gmin and source stepping cannot reach ends the run with an error. ngspice's default fallback, a 10 us pseudo-transient, returned the noise deck at fast_hot 29 C low with the reference leg's loop unsettled, and its noise figure passed. The Tcl benches also fail on that fallback's note.
 
-The model bench also fits the channel's supply transfer at each corner and prints the channel's and the model's ripple at 1 kHz, 100 kHz and 1 MHz, and it compares (10, 26) at 0 C and (23, 5) at 70 C at 1.8 V as well. The planted fault `ota_miller_to_vss` returns the OTA's Miller network to VSS and aims at `supply_rejection`, and `buffer_filter_on_feedback` moves the buffer's input filter to its feedback input and aims at `output_noise`.
+### 6.2 Benches
+
+The trim bench (`benches/trim.tcl`) drives one ngspice process, so that the readings at 25 C and 105 C and the sweep share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`. A nominal corner run solves 1.62 V, 1.8 V and 1.98 V in 15 C steps, each sweep starting at the end nearest the last point. A mismatch sample is judged only on the yield row, so it takes its two trim readings and the errors at -40 C and 125 C at 1.62 V. The bench tells the two apart by `SIGNOFF_SEED`, which signoff leaves empty for nominal runs. It fails on a false operating point: the voltage across R1's common half per kelvin must lie within 3 % of its value at the two trim readings, and VOUT over that voltage within 2 % of its sweep's median.
+
+The model bench (`benches/model.tcl`) drives the channel in the same way. At each corner it reads the untrimmed line at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step at SLOPE = 20 and the offset step at OFFSET = 20 at 25 C and 125 C, and fits the model's parameters. It then runs the compiled model in ngspice at those parameters and compares it with the channel at the same three temperatures and two supplies at the code pairs (10, 26) and (23, 5), which the extraction never uses, and at (10, 26) at 0 C and (23, 5) at 70 C at 1.8 V. The largest difference is `model.error_c`. It also fits the channel's supply transfer and prints the channel's and the model's ripple at 1 kHz, 100 kHz and 1 MHz. The model-codes bench (`benches/model_codes.sp`) solves the compiled model alone, at its default parameters, and holds its offset span to the channel's own span limits.
+
+The dead-release bench (`benches/dead_release.sp`) holds VDD at the corner's value through 1 ohm and holds the core dead for the operating point only (VG 30 mV below VDD, the OTA's X2 at 0.05 V, A, DB and E at 0 V), then releases it for 150 us with SLOPE = 16 and OFFSET = 24. It gives `settle_us`, timed from the release until VOUT stays within 0.5 C of its final value, with `final_miss_c` and `overshoot_c`. A final reading outside the start-up bench's window (1.5 C about the junction plus eight DAC steps) has not settled, and the bench then gives the whole run as its settling time. A supply ramp starts the core through displacement currents, so only this bench shows the core start-up at work.
+
+The ripple bench (`benches/ripple.sp`) drives VDD through 1 ohm with the code pins following it, as the logic that holds them shares the supply. Its AC run from 1 Hz to 1 MHz gives `worst_c_per_v`, the largest |VOUT / VDD| over 2.000 mV/K, and the frequency where it lies. The ripple-shift bench (`benches/ripple_shift.sp`) puts 30 mV at 100 kHz on VDD from the settled operating point, lets the loops take up any rectified offset for six periods, and gives `mean_shift_c`, the mean reading over the last four whole periods less the reading without ripple, and `swing_c`. The noise bench (`benches/noise.sp`) runs `.noise` at VOUT with the 10 pF load, without KLU, and gives the density at 1 Hz, 1 kHz and 100 kHz and `rms_c`, the integral from 1 Hz to 10 MHz in degrees.
 
 The gradient bench (`benches/gradient.tcl`) reads each pnp's box and emitter net from a flat Magic extraction of the built GDS, finds the same pnp in the simulated netlist by its emitter net, and sets each unit's `dtemp` for 2 C between the array's outer edges along x, y and both diagonals.
+
+### 6.3 Planted faults
+
+Each planted fault is a patch in `tests/cases/faults/` that signoff applies to a copy. The table gives the row that each must fail.
+
+| Fault | Slip | Row |
+|---|---|---|
+| `buffer_miller_halved` | the buffer's Miller capacitor halved | `phase_margin_buffer` |
+| `ota_miller_to_vss` | the OTA's Miller network returned to VSS | `supply_rejection` |
+| `buffer_filter_on_feedback` | the buffer's input filter on its feedback input | `output_noise` |
+| `dac_bits_exchanged` | the DAC's bits 3 and 4 exchanged | `offset_span_down` |
+| `dac_bits_exchanged_model` | the same slip, against the model | `model_agreement` |
+| `model_offset_reversed` | the model's offset term with its sign reversed | `model_offset_span_up` |
+| `core_startup_removed` | the core start-up removed | `dead_core_release` |
+| `reference_startup_removed` | the reference leg's start-up removed | `startup_settle` |
+| `q1_at_corner` | Q1 drawn at a corner of the array | `gradient_shift` |
+
+@@FAULTS@@
 
 ## 7. Files
 
@@ -175,7 +201,7 @@ The gradient bench (`benches/gradient.tcl`) reads each pnp's box and emitter net
 |---|---|
 | `spice/` | one SPICE subcircuit a block, and the top |
 | `layout/` | the Magic script of the core and the script that renders its picture |
-| `benches/` | ngspice decks and includes, the Tcl trim, gradient and model benches, the phase-margin and CMRR readers; `benches/records/` holds the decks of the record runs |
+| `benches/` | ngspice decks and includes (the starting guesses among them), the Tcl trim, span, gradient and model benches and their ngspice pipe, the phase-margin and CMRR readers; `benches/records/` holds the decks of the record runs |
 | `trim/trim.tcl` | the production trim procedure |
 | `model/` | the Verilog-A model and the script of its long records |
 | `tests/` | Tcl unit tests; `tests/cases/` holds their inputs and `tests/cases/faults/` the planted faults |
