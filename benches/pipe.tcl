@@ -72,7 +72,7 @@ namespace eval ::gorse::pipe {
 
     # Relative tolerance of every point. Under the header's 1e-4 one point
     # landed 30 uV (0.015 C) from where it lies, depending on the guess that
-    # it was solved from. 1e-5 agrees with 1e-7 within 0.1 uV.
+    # it was solved from, and under 1e-5 about 3 uV.
     variable reltol 1e-5
 
     # solved points, and how many of them still needed gmin or source stepping
@@ -319,9 +319,10 @@ proc ::gorse::pipe::off_gain {data vout_column db_column} {
 # code pair, that of the new point where there is one, and are then moved to
 # the new point's supply and codes: the VDD-referred nets follow the supply,
 # the output follows both codes, and DO and the foot the offset code. A
-# group with one temperature is moved along the design's drifts. The first point
-# has only the formula of channel_guess.inc. A guess that misses costs only
-# the usual stepping, and every point's core current is checked.
+# group with one temperature is moved along the design's drifts. The first
+# point has only the formula of channel_guess.inc. A guess that misses falls
+# back on the usual stepping, and a point that stepping cannot reach either
+# is solved once more (see solve). Every point's core current is checked.
 
 proc ::gorse::pipe::groups {} {
     variable solved

@@ -78,18 +78,25 @@ echo "dvbe_25_mv = $&dvbe_25"
 * ------------------------------------------------------------------------------
 * Output mirror ratio at both supplies
 * ------------------------------------------------------------------------------
-* The supply is moved through vdd, so the code pins and the guesses follow it.
+* The supply is moved through vdd, so the code pins and the guesses follow
+* it. The reset returns the circuit to the deck's temperature, so 25 C is set
+* again after it.
 
 let index = 0
 foreach supply 1.62 1.98
   alterparam vdd = $supply
-  alterparam ns_temp = $temp
+  alterparam ns_temp = 25
   reset
-  save v(xdut.db) v(xdut.e) i(v.xdut.vsense_do) i(v.xdut.vsense_db)
+  option temp=25
+  save v(tj) v(xdut.db) v(xdut.e) i(v.xdut.vsense_do) i(v.xdut.vsense_db)
   op
   let core = v(xdut.db) - v(xdut.e)
   if core < 5m
     echo "transfer: core current missing at $supply V"
+    quit 1
+  end
+  if abs(v(tj) - 25) > 1u
+    echo "transfer: the point meant for 25 C at $supply V was solved at another temperature"
     quit 1
   end
   let supply_ratios[index] = i(v.xdut.vsense_do) / i(v.xdut.vsense_db)

@@ -128,14 +128,13 @@ for the channel's place beside a switching power stage (section 8).
 
 The beta multiplier, the core loop and the DAC's reference leg each have a
 dead state and a start-up of their own. On a supply ramp the core starts
-through displacement currents,
-so the core start-up is shown from a dead core at a held supply: the core
-is held off for the initial solution only (VG 30 mV below VDD, the OTA's
-second-stage input at 0.05 V, A, DB and E at 0 V) and then released, with
-SLOPE = 16 and OFFSET = 24. The table gives the settling time until the
-reading stays within 0.5 C of its final value, the final reading less the
-junction and the eight DAC steps, and the largest reading above the final
-one, from the extracted core (@@RELEASE_RUN@@).
+through displacement currents, so the core start-up is shown from a dead
+core at a held supply: the core is held off for the initial solution only
+(VG 30 mV below VDD, the OTA's second-stage input at 0.05 V, A, DB and E at
+0 V) and then released, with SLOPE = 16 and OFFSET = 24. The table gives the
+settling time until the reading stays within 0.5 C of its final value, the
+final reading less the junction and the eight DAC steps, and the largest
+reading above the final one, from the extracted core (@@RELEASE_RUN@@).
 
 =========================================== ============ ============ ============ ==========
 Figure                                      tt           slow_cold    fast_hot     Limit

@@ -702,3 +702,57 @@ the drawing of the whole channel, and stand open with it.
        with guesses on 13 nets.
      - CI time printed by ``.ci/run``; ``stepped_points`` printed by the
        trim, model and span benches; ``tests/pipe.test`` (guesses).
+
+10. Review of plan change P15
+=============================
+
+A reviewer who read only the specification, the plan and plan change P15
+tried to steer the channel to a wrong state through its starting guesses:
+14 kinds of bad guess (VOUT and TAP at 0 V to 1.5 V or 71 C low, PZ and Z
+swapped, the OTA's inner nets at either rail, A and DB at 1.3 V, VG at
+either rail, NB off, PC at 0 V, the trim bias off, 1.7 times the core
+current, a dead core) at tt, slow_cold and fast_hot, at fast_hot with
+1.62 V, and in a large-offset mismatch sample. Every guess reached the true
+point or ended the run with an error. It also ran the span, model and
+transfer benches at every corner, the untrimmed bench's 40 samples at tt
+and the trim bench with 40 samples at slow_cold and fast_hot, and checked
+that the mismatch draw survives a reset (0.09 uV) and that the transient
+fallback stays off. It did not run the noise, ripple, loop, buffer,
+reference or gradient benches, the crossings or a whole sign-off run.
+
+.. list-table:: Findings on P15
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - Y1
+     - In fast_hot mismatch sample 7 (A 0.79 mV below DB) the trim bench's
+       first point at 25 C and 1.98 V failed from its guess at ``reltol``
+       1e-5: every stepping failed and the sample gave no value. The point
+       exists. At slow_cold, 10 of 40 samples stepped on their first point
+       and one got through only by source stepping.
+     - minor
+     - A point that no stepping reaches is solved once more from the end
+       of a 1 ms pseudo-transient, by the usual iteration from that state,
+       and only that converged point is taken (design failure note 4.22):
+       0.61046581 V for the sample, the source-stepped value. The Tcl
+       benches print ``retried_points``.
+     - The trim, model and span benches' own checks and counts. Sample 7
+       of fast_hot is outside CI, whose samples run at slow_cold and tt.
+   * - Y2
+     - The transfer bench's two supply points lost their temperature at the
+       reset and were solved at -40 C and 125 C at slow_cold and fast_hot,
+       with no check.
+     - minor
+     - The temperature is set again after the reset and checked against the
+       junction probe (design failure note 4.23): 4.0002 at both supplies
+       at slow_cold.
+     - The transfer bench's temperature check. The ratios are printed only.
+
+The reviewer also measured that under ``reltol`` 1e-5 a point still
+depends on its guess by about 3 uV (0.0015 C), and the bench's comment was
+corrected to say so.

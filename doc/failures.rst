@@ -489,8 +489,8 @@ schematic at the corner named, or from the extracted core where a note says so.
    0.46736979 V after the sweep down from 125 C, 0.46733996 V from a guess
    at that point alone, and 0.46733979 V at ``reltol`` 1e-7, and the error
    after trim read 0.535 C instead of 0.520 C. The Tcl benches solve every
-   point at 1e-5, which agrees with 1e-7 within 0.1 uV and adds about 0.2 s
-   a point. Readings of the model bench at tt differ from the stepped ones
+   point at 1e-5, which gave 0.46733980 V on the same path and about 3 uV of
+   spread between guesses elsewhere, and adds about 0.2 s a point. Readings of the model bench at tt differ from the stepped ones
    within 2 uV except one point at 125 C, 19 uV.
 
 4.18 A loop variable hid the deck's temperature
@@ -531,6 +531,27 @@ schematic at the corner named, or from the extracted core where a note says so.
    the fault is aimed at its row. With the start-up the reading overshoots
    by 39 C at slow_cold near 17 us, because the start-up pulls VG to
    0.19 V, below its settled 0.35 V, before the loop takes over.
+
+4.22 A mismatch sample that no stepping reached
+   In fast_hot mismatch sample 7 (A 0.79 mV below DB, 7.1 C high before
+   trim) the trim bench's first point at 25 C and 1.98 V failed from the
+   formula's guess at ``reltol`` 1e-5: dynamic and true gmin stepping and
+   source stepping all failed, and the run ended with an error. The point
+   exists, and source stepping reaches it at 1e-4 without the pins'
+   alters. The Tcl benches now solve such a point once more from the end of
+   a 1 ms pseudo-transient, by the usual iteration from that state, and take
+   only that converged point: 0.61046581 V there, against 0.61049383 V at
+   the end of the pseudo-transient and 0.61046581 V by source stepping. The
+   samples run in CI are those at slow_cold and tt, where 10 of 40 samples
+   stepped on their first point and none failed.
+
+4.23 The transfer bench's supply points lost their temperature
+   The first cut of the transfer bench's supply points set the guesses for
+   25 C and then reset the circuit, which returned it to the deck's
+   temperature, so at slow_cold and fast_hot the two ratios came from -40 C
+   and 125 C. The temperature is set again after the reset and checked
+   against the junction probe. The ratios are printed only, and CI runs the
+   bench at tt alone.
 
 5. Layout
 =========

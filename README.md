@@ -161,7 +161,7 @@ Every item that is not built or met yet is listed with its reason in `signoff/pe
 
 ### 6.1 Operating points
 
-The channel's direct solution converges only from within a few millivolts of its nets, and from ngspice's own start every operating point cost 1500 to 2800 iterations of gmin stepping (15 s to 30 s). Under the kit's set-up every point of a `.dc TEMP` sweep starts afresh. The benches therefore give ngspice starting guesses (`.nodeset`) on 28 nets, computed from temperature and supply by the formula in `benches/channel_guess.inc`, and solve every point on its own. The Tcl benches (`benches/trim.tcl`, `benches/model.tcl`, `benches/span.tcl`) drive one ngspice process through `benches/pipe.tcl` and move the guesses from the points already solved to each new point, along the line of the two nearest points of one supply and code pair, then to the new point's supply and codes. `alterparam` and `reset` move them and keep the mismatch draw. Each Tcl point is solved at a relative tolerance of 1e-5, because under the header's 1e-4 a point could land 30 uV from the solution depending on its guess. The transfer and reference benches solve their temperatures one by one from the formula, and the other decks set it to the corner's temperature before their first analysis. A guess that misses only costs the usual stepping. The Tcl benches print `points` and `stepped_points`, and in the sign-off run of @@COMMIT@@ no point of the nominal trim, model and span runs stepped.
+The channel's direct solution converges only from within a few millivolts of its nets, and from ngspice's own start every operating point cost 1500 to 2800 iterations of gmin stepping (15 s to 30 s). Under the kit's set-up every point of a `.dc TEMP` sweep starts afresh. The benches therefore give ngspice starting guesses (`.nodeset`) on 28 nets, computed from temperature and supply by the formula in `benches/channel_guess.inc`, and solve every point on its own. The Tcl benches (`benches/trim.tcl`, `benches/model.tcl`, `benches/span.tcl`) drive one ngspice process through `benches/pipe.tcl` and move the guesses from the points already solved to each new point, along the line of the two nearest points of one supply and code pair, then to the new point's supply and codes. `alterparam` and `reset` move them and keep the mismatch draw. Each Tcl point is solved at a relative tolerance of 1e-5, because under the header's 1e-4 a point could land 30 uV (0.015 C) from the solution depending on its guess, against about 3 uV under 1e-5. The transfer and reference benches solve their temperatures one by one from the formula, and the other decks set it to the corner's temperature before their first analysis. A guess that misses falls back on the usual stepping. A point that no stepping reaches is solved once more from the end of a 1 ms pseudo-transient, by the usual iteration from that state, and only that converged point is taken (one fast_hot mismatch sample needed it at 25 C, outside CI). The Tcl benches print `points`, `stepped_points` and `retried_points`, and in the sign-off run of @@COMMIT@@ no point of the nominal trim, model and span runs stepped.
 
 Every run sets `optran 1 1 1 0 0 0` through `[spice] init`, so an operating point that gmin and source stepping cannot reach ends the run with an error. ngspice's default fallback, a 10 us pseudo-transient, returned the noise deck at fast_hot 29 C low with the reference leg's loop unsettled, and its noise figure passed. The Tcl benches also fail on that fallback's note.
 
