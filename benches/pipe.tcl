@@ -415,9 +415,13 @@ proc ::gorse::pipe::predict {temp supply slope offset} {
 # Moves the guesses, the temperature and the pins to a point. The reset
 # drops every alter and option, so they are set after it.
 proc ::gorse::pipe::prepare {temp supply slope offset} {
+    place [predict $temp $supply $slope $offset] $temp $supply $slope $offset
+}
+
+# the same with given guesses, or the formula's for none
+proc ::gorse::pipe::place {guess temp supply slope offset} {
     variable guesses
     variable reltol
-    set guess [predict $temp $supply $slope $offset]
     if {$guess eq {}} {
         send "alterparam ns_temp=$temp"
     } else {
@@ -456,11 +460,9 @@ proc ::gorse::pipe::read_nets {} {
 # dead core, on the transient fallback (its end state can be unsettled) and
 # on a temperature that did not take.
 proc ::gorse::pipe::solve {temp supply slope offset} {
-    variable guesses
     variable solved
     variable stepped
     variable core_floor
-    variable reltol
 
     # A point that no stepping reaches from its guess is solved once more
     # from the end of a 1 ms pseudo-transient, which outlasts the reference
@@ -476,12 +478,7 @@ proc ::gorse::pipe::solve {temp supply slope offset} {
         send "op"
         set settled [read_nets]
         send "optran 1 1 1 0 0 0"
-        foreach {net parameter drift} $guesses {
-            send "alterparam $parameter=[format %.6f [dict get $settled $net]]"
-        }
-        send "reset"
-        send "option temp=$temp reltol=$reltol"
-        pins $supply $slope $offset
+        place $settled $temp $supply $slope $offset
         set lines [send "op"]
     }
     if {[lsearch -regexp $lines {Transient op started}] >= 0} {
