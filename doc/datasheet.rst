@@ -108,20 +108,23 @@ Reference-leg phase margin                          65.8 deg     62.1 deg     72
 Supply current, 1.8 V, 25 C, OFFSET = 31            68.8 uA                                100 uA
 Slope span down / up                                -7.27/+6.81  -7.26/+6.80  -7.27/+6.82  6 %
 Offset span down / up                               -15.1/+14.2  -15.1/+14.1  -15.1/+14.1  12 C
-Model against transistors (model)                   0.066 C      0.066 C      0.067 C      0.3 C
+Model against transistors (model)                   0.068 C      0.068 C      0.067 C      0.3 C
 Supply ripple, worst, 1 Hz to 1 MHz         before  1.96 C/V     2.72 C/V     1.84 C/V     5 C/V
 Mean shift, 30 mV at 100 kHz                before  -0.0001 C    +0.0003 C    -0.0001 C    0.05 C
 Output noise, 1 Hz to 10 MHz                before  0.119 C rms  0.112 C rms  0.132 C rms  0.15 C
+Settling from a dead core, held supply              29.1 us      43.5 us      27.8 us      50 us
 =========================================== ======= ============ ============ ============ ==========
 
-All figures come from the sign-off run of commit 4bef150: ``bash .ci/run`` on
+All figures come from the sign-off run of commit e54d412: ``bash .ci/run`` on
 a clean clone with an empty HOME, which runs ``signoff run`` on both
 configurations. The 40 mismatch samples after trim had a worst error of
 1.07 C at -40 C or 125 C. The span rows are in percent of the output for the
 slope and in degrees for the offset, and their limits are -6 % and +6 %,
 -12 C and +12 C. The start-up is settled when the reading stays within
-0.5 C of its final value. The last three rows are the project's own limits
-for the channel's place beside a switching power stage (section 8).
+0.5 C of its final value. The supply ripple, mean shift and noise rows are
+the project's own limits for the channel's place beside a switching power
+stage (section 8), and the release from a dead core is the project's own
+row for the core start-up (section 4.1).
 
 4.1 Start-up
 ------------
@@ -134,12 +137,14 @@ core at a held supply: the core is held off for the initial solution only
 0 V) and then released, with SLOPE = 16 and OFFSET = 24. The table gives the
 settling time until the reading stays within 0.5 C of its final value, the
 final reading less the junction and the eight DAC steps, and the largest
-reading above the final one, from the extracted core (@@RELEASE_RUN@@).
+reading above the final one, from the extracted core (sign-off run of commit e54d412).
 
 =========================================== ============ ============ ============ ==========
 Figure                                      tt           slow_cold    fast_hot     Limit
 =========================================== ============ ============ ============ ==========
-@@RELEASE_ROWS@@
+Settling from the release                   29.1 us      43.5 us      27.8 us      50 us
+Final reading less its expected value       -0.37 C      -0.07 C      +0.36 C      1.5 C
+Largest reading above the final one         0.0 C        39.3 C       0.0 C
 =========================================== ============ ============ ============ ==========
 
 At slow_cold the start-up pulls VG to 0.19 V, below its settled 0.35 V,
@@ -180,7 +185,7 @@ Worst of 40 samples                         7.1 C        7.43 C
 The plan's pnp, mirror, resistor and DAC terms (0.9, 0.7, 0.45, 0.4 and
 0.3 C) are shown as their root sum. The OTA's offset is the largest term.
 This record predates the OTA's folded first stage and was not run again
-after it. On the changed channel the sign-off run of 4bef150 gives a worst
+after it. On the changed channel the sign-off run of e54d412 gives a worst
 of 7.36 C over the same 40 draws, and the systematic error at 25 C is
 -0.34 C.
 Its pair is 3000 um^2 a side, and the measured sigma is 0.605 mV against
@@ -336,21 +341,21 @@ The model bench (``benches/model.tcl``) extracts the parameters at each
 corner from the channel with the core extracted. It reads the untrimmed line
 at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step from SLOPE = 20
 and the offset step and its shape from OFFSET = 20 at 25 C and 125 C, at
-1.62 V. The table gives the parameters of the sign-off run of commit 4bef150 (CI on a
+1.62 V. The table gives the parameters of the sign-off run of commit e54d412 (CI on a
 clean clone). The ripple sections' frequencies, dampings and gains are
 printed by the same run and differ from corner to corner.
 
 ====================== ============ ============ ============ ===========
 Parameter              tt           slow_cold    fast_hot     Unit
 ====================== ============ ============ ============ ===========
-a (line_slope)         2.00158      1.99856      2.00515      mV/K
-b (line_intercept)     -1.145       -0.122       -2.254       mV
-c (line_curvature)     0.1006       0.1003       0.1032       uV/K^2
-a_V (supply_slope)     0.754        1.114        0.464        uV/K/V
-b_V (supply_intercept) -0.2256      -0.3400      -0.1331      mV/V
-k (slope_step)         0.45416      0.45414      0.45417      %
+a (line_slope)         2.00158      1.99856      2.00514      mV/K
+b (line_intercept)     -1.144       -0.121       -2.252       mV
+c (line_curvature)     0.1007       0.1004       0.1033       uV/K^2
+a_V (supply_slope)     0.706        1.066        0.501        uV/K/V
+b_V (supply_intercept) -0.2113      -0.3258      -0.1439      mV/V
+k (slope_step)         0.45416      0.45414      0.45418      %
 d (offset_step)        1.8900       1.8903       1.8898       mV
-m (dac_shape)          -0.0153      -0.0157      -0.0143
+m (dac_shape)          -0.0158      -0.0162      -0.0143
 ====================== ============ ============ ============ ===========
 
 V_ref is 1.8 V. The supply terms move the reading by 0.009 C at -40 C and
@@ -372,7 +377,7 @@ figure ``model.error_c``, at most 0.3 C at each corner.
 ==================== ============ ============ ============
 Figure               tt           slow_cold    fast_hot
 ==================== ============ ============ ============
-model.error_c        0.066 C      0.066 C      0.067 C
+model.error_c        0.068 C      0.068 C      0.067 C
 ==================== ============ ============ ============
 
 The ripple record compares the channel's and the model's transfer from VDD
@@ -381,13 +386,19 @@ to the reading, in C/V, channel first.
 ==================== ================ ================ ================
 Frequency            tt               slow_cold        fast_hot
 ==================== ================ ================ ================
-1 kHz                0.0935 / 0.0936  0.188 / 0.185    0.0627 / 0.0669
+1 kHz                0.0935 / 0.0936  0.188 / 0.185    0.0627 / 0.0677
 100 kHz              1.93 / 1.93      2.09 / 2.11      1.84 / 1.85
-1 MHz                1.30 / 1.28      1.04 / 1.05      1.64 / 1.65
+1 MHz                1.30 / 1.29      1.04 / 1.05      1.64 / 1.65
 ==================== ================ ================ ================
 
-These come from the sign-off run of commit 4bef150 (CI on a clean
-clone, core extracted). In the same run the two planted faults aimed at this row failed it at every corner: the DAC's bits 3 and 4 exchanged read 7.65 C, and the model's offset term with its sign reversed 20.8 C. A straight line without the
+These come from the sign-off run of commit e54d412 (CI on a clean
+clone, core extracted). In the same run the DAC's bits 3 and 4 exchanged
+read 7.66 C at every corner. The model's offset term with its sign reversed
+is caught by the model alone: its own offset span up, at its default
+parameters, read -14.18 C against the channel's limit of +12 C (the
+model-codes bench). Since every channel point is solved on its own at a
+tighter tolerance (README, section 6.1), the figures are up to 0.002 C above
+those of 4bef150. A straight line without the
 square term missed by 0.24 C at tt during development, most of it at 25 C
 (see the design failure notes).
 
@@ -433,7 +444,7 @@ The error after trim at every corner, from the transistors at 15 C steps
 (the trim bench's nominal runs of the sign-off run of 865a337) and the model
 in 1 C steps, is plotted below. These records and the curve are of the
 channel before the OTA's VDD-referenced second stage and were not run again
-after it. The sign-off run of 4bef150 gives 0.66 C, 0.82 C and 0.52 C after
+after it. The sign-off run of e54d412 gives 0.66 C, 0.82 C and 0.52 C after
 trim at the three corners, all at codes 15 and 18 (section 4).
 
 .. image:: plots/error_after_trim.png
@@ -614,6 +625,8 @@ with their reasons in ``signoff/pending``.
   there, and a smaller capacitor would break the noise row at fast_hot.
 * With SLOPE = 31 the 10 us ramp settles in 50.6 us at slow_cold, against
   46.9 us at the start-up bench's own codes.
+* The release from a dead core settles in 62.5 us at the ss_hot crossing,
+  for the same cause as the ramp there.
 * Only the core is drawn. The other four blocks are simulated as schematics
   with estimated wire loads, and their areas in section 9 are device areas.
 * The trim block's resistors and the core's emitter legs sit in different

@@ -553,6 +553,14 @@ schematic at the corner named, or from the extracted core where a note says so.
    against the junction probe. The ratios are printed only, and CI runs the
    bench at tt alone.
 
+4.24 A dead channel gave no value
+   The first dead-release bench stopped with an error when the final
+   reading missed the start-up bench's window, and signoff then took the
+   planted fault that removes the core start-up for a run that gave no
+   value, not for a failed row. A final reading outside the window now
+   gives the whole 150 us run as the settling time, and the fault fails the
+   row at every corner.
+
 5. Layout
 =========
 

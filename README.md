@@ -49,7 +49,7 @@ The top subcircuit `gorse_probe` in `spice/gorse_probe.spice` has these ports, i
 
 ## 3. Results
 
-The table gives the figures of the sign-off run of commit 4bef150 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on both configurations). Every bench simulated the core from its extracted layout and the other four blocks as schematics with estimated wire loads. The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged. The last three rows above the stretch rows are the project's own, beside a switching power stage. The datasheet, `doc/datasheet.rst`, gives the error budget, the model, the supply rejection, the noise and the curves.
+The table gives the figures of the sign-off run of commit e54d412 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on both configurations). Every bench simulated the core from its extracted layout and the other four blocks as schematics with estimated wire loads. The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged. The rows marked as the project's own are not in the specification. The datasheet, `doc/datasheet.rst`, gives the error budget, the model, the start-up, the supply rejection, the noise and the curves.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -66,13 +66,15 @@ The table gives the figures of the sign-off run of commit 4bef150 (`bash .ci/run
 | Buffer phase margin through the tap tree | 50 deg | 76.0 deg | 81.1 deg | 68.5 deg | buffer |
 | Reference-leg phase margin | 50 deg | 65.8 deg | 62.1 deg | 72.7 deg | reference |
 | Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 68.8 uA | | | idd |
-| Model against transistors | 0.3 C | 0.066 C | 0.066 C | 0.067 C | model |
+| Model against transistors | 0.3 C | 0.068 C | 0.068 C | 0.067 C | model |
 | Output-to-branch-B ratio error of the drawn core | 0.1 % | 0.030 % | 0.046 % | 0.019 % | core |
-| Supply ripple, worst from 1 Hz to 1 MHz (project row) | 5 C/V | 1.96 C/V | 2.72 C/V | 1.84 C/V | ripple |
-| Mean shift under 30 mV at 100 kHz (project row) | 0.05 C | -0.0001 C | +0.0003 C | -0.0001 C | ripple |
-| Output noise, 1 Hz to 10 MHz (project row) | 0.15 C rms | 0.119 C | 0.112 C | 0.132 C | noise |
+| Supply ripple, worst from 1 Hz to 1 MHz (project's own) | 5 C/V | 1.96 C/V | 2.72 C/V | 1.84 C/V | ripple |
+| Mean shift under 30 mV at 100 kHz (project's own) | 0.05 C | -0.0001 C | +0.0001 C | -0.0001 C | ripple_shift |
+| Output noise, 1 Hz to 10 MHz (project's own) | 0.15 C rms | 0.119 C | 0.112 C | 0.132 C | noise |
+| Settling from a dead core at the held supply (project's own) | 50 us | 29.1 us | 43.5 us | 27.8 us | dead_release |
+| Model's own offset span down / up, default parameters (project's own) | -12 C / +12 C | -15.13 / +14.18 C | -15.13 / +14.18 C | -15.13 / +14.18 C | model_codes |
 | Error after trim at typical (stretch) | 1.0 C | 0.66 C | | | trim |
-| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.014 C | 0.015 C | 0.013 C | trim |
+| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.013 C | 0.015 C | 0.013 C | trim |
 
 The same run printed these supporting figures.
 
@@ -82,13 +84,17 @@ The same run printed these supporting figures.
 | OTA cascode VDS at X2 / tail copy margin | 0.53 / 0.101 V | 0.28 / 0.110 V | 0.29 / 0.085 V | loop |
 | Offset step I_U R_foot | 1.892 mV | 1.891 mV | 1.893 mV | reference |
 | Trimmed codes, slope / offset | 15 / 18 | 15 / 18 | 15 / 18 | trim |
-| Worst ripple frequency / swing under 30 mV at 100 kHz | 79 kHz / 0.12 C | 32 kHz / 0.13 C | 100 kHz / 0.11 C | ripple |
+| Worst ripple frequency / swing under 30 mV at 100 kHz | 79 kHz / 0.12 C | 32 kHz / 0.13 C | 100 kHz / 0.11 C | ripple, ripple_shift |
 | Noise density at 1 Hz / 1 kHz / 100 kHz | 41.9 / 1.58 / 0.28 uV/rtHz | 43.0 / 1.64 / 0.22 uV/rtHz | 39.8 / 1.52 / 0.35 uV/rtHz | noise |
-| Model against transistors in ripple at 1 kHz / 100 kHz / 1 MHz | 0.094 / 0.094, 1.93 / 1.93, 1.30 / 1.28 C/V | 0.188 / 0.185, 2.09 / 2.11, 1.04 / 1.05 C/V | 0.063 / 0.067, 1.84 / 1.85, 1.64 / 1.65 C/V | model |
+| Model against transistors in ripple at 1 kHz / 100 kHz / 1 MHz | 0.094 / 0.094, 1.93 / 1.93, 1.30 / 1.29 C/V | 0.188 / 0.185, 2.09 / 2.11, 1.04 / 1.05 C/V | 0.063 / 0.068, 1.84 / 1.85, 1.64 / 1.65 C/V | model |
+| Dead-core release, final reading less its expected value / overshoot | -0.37 / 0.0 C | -0.07 / 39.3 C | +0.36 / 0.0 C | dead_release |
+| Channel points solved / stepped, nominal trim, model and span runs | 71 / 0 | 71 / 0 | 71 / 0 | trim, model, span |
 
-The planted faults were caught as follows: the OTA's Miller network returned to VSS gave 504 C/V to 630 C/V of supply ripple, the buffer's input filter on its feedback input gave 0.195 C to 0.280 C rms of noise, the buffer's Miller capacitor halved gave 41.4 deg at fast_hot, the DAC's bits 3 and 4 exchanged gave an offset span of -7.5 C, the reference leg's start-up removed gave 212 us at slow_cold, and Q1 at a corner of the array gave a gradient shift of 7.56 C. The same slip of the DAC's bits gave a model difference of 7.65 C, and the model's offset term with its sign reversed 20.8 C. The core start-up removed is a listed miss: the 1 ms ramp settled within the row without it.
+The planted faults were caught as follows: the OTA's Miller network returned to VSS gave 504 C/V to 630 C/V of supply ripple, the buffer's input filter on its feedback input gave 0.195 C to 0.280 C rms of noise, the buffer's Miller capacitor halved gave 41.4 deg at fast_hot, the DAC's bits 3 and 4 exchanged gave an offset span of -7.5 C, the core start-up removed left the core dead at every corner (settling given as the whole 150 us run), the reference leg's start-up removed gave 212 us at slow_cold, and Q1 at a corner of the array gave a gradient shift of 7.56 C. The same slip of the DAC's bits gave a model difference of 7.66 C, and the model's offset term with its sign reversed an offset span up of -14.18 C.
 
-The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup ripple`) at commit 4e9a61a, with the core extracted from its layout. The start-up bench was run again at the crossings at commit 4bef150, after the OTA's start-up gained the source that turns its output device off, which is off in operation and leaves the other benches' figures as they were. Every row was met there except the start-up at ss_hot, 70.7 us against 50 us, which is listed in `signoff/pending` as `crossing_ss_hot_startup`: the buffer's input filter takes the tap tree's resistance, which is highest at ss and 125 C, and a smaller capacitor would break the noise row at fast_hot. The start-up runs are at 1.62 V.
+The figures after trim moved by up to 0.015 C from the run of 4bef150 (0.82 C at slow_cold, 0.52 C at fast_hot, model 0.068 C against 0.066 C at tt), because every point is now solved on its own at a tighter tolerance rather than in a `.dc TEMP` sweep at 1e-4 (design failure notes 4.17 and 4.19). At fast_hot, -40 C and 1.62 V with codes 15 and 18, a solve at `reltol` 1e-7 gives 0.4673398 V, the value of this run.
+
+The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup ripple`) at commit 4e9a61a, with the core extracted from its layout. The start-up bench was run again at the crossings at commit 4bef150, after the OTA's start-up gained the source that turns its output device off, which is off in operation and leaves the other benches' figures as they were. Every row was met there except the start-up at ss_hot, 70.7 us against 50 us, which is listed in `signoff/pending` as `crossing_ss_hot_startup`: the buffer's input filter takes the tap tree's resistance, which is highest at ss and 125 C, and a smaller capacitor would break the noise row at fast_hot. The start-up runs are at 1.62 V. The dead-release bench was run at the crossings at commit e54d412: 23.9 / 62.5 / 23.4 / 33.0 / 40.4 us in the order of the table below, with final readings within 0.44 C of their expected values. ss_hot misses its 50 us for the same cause and is listed as `crossing_ss_hot_dead_release`.
 
 | Figure | ss, -40 C, low R | ss, 125 C | ff, -40 C | ff, 125 C, 1.62 V | ff, high R |
 |---|---|---|---|---|---|
@@ -153,15 +159,15 @@ bash .ci/run     # installs what is missing, then runs make test
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Two configurations are signed off. `signoff/gorse_probe.toml` (kind models) holds every row of the specification and simulates the core from its extracted layout. `signoff/probe_core.toml` (kind analog) checks the drawn core for DRC, LVS and its one row, the output mirror's ratio. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml`, `signoff/probe_core.limits.toml` and `signoff/probe_trim.limits.toml`, the last for the trim network, which is not drawn yet and has no configuration.
 
-@@VERDICT@@
+In the sign-off run of e54d412 both configurations gave SIGNOFF PASS: the channel with every row of the specification and of the project met at every corner and all nine planted faults caught, the core with zero DRC errors, an LVS match and its mirror-ratio row. @@RELEASE@@
 
 Every item that is not built or met yet is listed with its reason in `signoff/pending`, which CI prints. These are the project's own rows: the shutdown mode, the whole-channel gradient, and the start-up at the top slope code and at the ss_hot crossing.
 
-@@TIME@@
+That run took 11.3 minutes of wall time on 8 cores (the channel 11.1 minutes: spec group 7.3, planted faults 3.8; the core 6.4 minutes beside it) and about 68 CPU minutes, so a two-core machine needs about 35 minutes. The trim bench's 43 runs are the largest share (16.9 of the spec group's 46.7 CPU minutes), then the 40 untrimmed samples (5.9). The longest single runs are the trim bench at slow_cold (2.2 minutes) and the faults that rerun the model, dead-release and start-up benches (2.6 minutes each at their slowest corner).
 
 ### 6.1 Operating points
 
-The channel's direct solution converges only from within a few millivolts of its nets, and from ngspice's own start every operating point cost 1500 to 2800 iterations of gmin stepping (15 s to 30 s). Under the kit's set-up every point of a `.dc TEMP` sweep starts afresh. The benches therefore give ngspice starting guesses (`.nodeset`) on 28 nets, computed from temperature and supply by the formula in `benches/channel_guess.inc`, and solve every point on its own. The Tcl benches (`benches/trim.tcl`, `benches/model.tcl`, `benches/span.tcl`) drive one ngspice process through `benches/pipe.tcl` and move the guesses from the points already solved to each new point, along the line of the two nearest points of one supply and code pair, then to the new point's supply and codes. `alterparam` and `reset` move them and keep the mismatch draw. Each Tcl point is solved at a relative tolerance of 1e-5, because under the header's 1e-4 a point could land 30 uV (0.015 C) from the solution depending on its guess, against about 3 uV under 1e-5. The transfer and reference benches solve their temperatures one by one from the formula, and the other decks set it to the corner's temperature before their first analysis. A guess that misses falls back on the usual stepping. A point that no stepping reaches is solved once more from the end of a 1 ms pseudo-transient, by the usual iteration from that state, and only that converged point is taken (one fast_hot mismatch sample needed it at 25 C, outside CI). The Tcl benches print `points`, `stepped_points` and `retried_points`, and in the sign-off run of @@COMMIT@@ no point of the nominal trim, model and span runs stepped.
+The channel's direct solution converges only from within a few millivolts of its nets, and from ngspice's own start every operating point cost 1500 to 2800 iterations of gmin stepping (15 s to 30 s). Under the kit's set-up every point of a `.dc TEMP` sweep starts afresh. The benches therefore give ngspice starting guesses (`.nodeset`) on 28 nets, computed from temperature and supply by the formula in `benches/channel_guess.inc`, and solve every point on its own. The Tcl benches (`benches/trim.tcl`, `benches/model.tcl`, `benches/span.tcl`) drive one ngspice process through `benches/pipe.tcl` and move the guesses from the points already solved to each new point, along the line of the two nearest points of one supply and code pair, then to the new point's supply and codes. `alterparam` and `reset` move them and keep the mismatch draw. Each Tcl point is solved at a relative tolerance of 1e-5, because under the header's 1e-4 a point could land 30 uV (0.015 C) from the solution depending on its guess, against about 3 uV under 1e-5. The transfer and reference benches solve their temperatures one by one from the formula, and the other decks set it to the corner's temperature before their first analysis. A guess that misses falls back on the usual stepping. A point that no stepping reaches is solved once more from the end of a 1 ms pseudo-transient, by the usual iteration from that state, and only that converged point is taken (one fast_hot mismatch sample needed it at 25 C, outside CI). The Tcl benches print `points`, `stepped_points` and `retried_points`, and in the sign-off run of e54d412 no point of the nominal trim, model and span runs stepped. The first point of 10 of the 40 trim samples at slow_cold and 10 of the 40 untrimmed samples at tt still stepped, as did the dead-release benches, whose held core is no state that the formula describes.
 
 Every run sets `optran 1 1 1 0 0 0` through `[spice] init`, so an operating point that gmin and source stepping cannot reach ends the run with an error. ngspice's default fallback, a 10 us pseudo-transient, returned the noise deck at fast_hot 29 C low with the reference leg's loop unsettled, and its noise figure passed. The Tcl benches also fail on that fallback's note.
 
@@ -193,7 +199,7 @@ Each planted fault is a patch in `tests/cases/faults/` that signoff applies to a
 | `reference_startup_removed` | the reference leg's start-up removed | `startup_settle` |
 | `q1_at_corner` | Q1 drawn at a corner of the array | `gradient_shift` |
 
-@@FAULTS@@
+The ripple transient is a bench of its own so that the fault aimed at the ripple transfer does not wait for it: with the OTA's Miller network returned to VSS, the transient ran 10.8 minutes at fast_hot. The model's sign fault is aimed at the model-codes bench, which simulates the model alone, instead of at the model bench, which solves 24 channel points at every corner.
 
 ## 7. Files
 
