@@ -159,11 +159,11 @@ bash .ci/run     # installs what is missing, then runs make test
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Two configurations are signed off. `signoff/gorse_probe.toml` (kind models) holds every row of the specification and simulates the core from its extracted layout. `signoff/probe_core.toml` (kind analog) checks the drawn core for DRC, LVS and its one row, the output mirror's ratio. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml`, `signoff/probe_core.limits.toml` and `signoff/probe_trim.limits.toml`, the last for the trim network, which is not drawn yet and has no configuration.
 
-In the sign-off run of e54d412 both configurations gave SIGNOFF PASS: the channel with every row of the specification and of the project met at every corner and all nine planted faults caught, the core with zero DRC errors, an LVS match and its mirror-ratio row. @@RELEASE@@
+In the sign-off run of e54d412 both configurations gave SIGNOFF PASS: the channel with every row of the specification and of the project met at every corner and all nine planted faults caught, the core with zero DRC errors, an LVS match and its mirror-ratio row. The release runs, `signoff run signoff/gorse_probe.toml --release` and `signoff run signoff/probe_core.toml --release`, were run once on commit 8cdf555 in a clean clone on an otherwise quiet machine, side by side, and both gave SIGNOFF PASS (11.7 and 7.1 minutes).
 
 Every item that is not built or met yet is listed with its reason in `signoff/pending`, which CI prints. These are the project's own rows: the shutdown mode, the whole-channel gradient, and the start-up at the top slope code and at the ss_hot crossing.
 
-That run took 11.3 minutes of wall time on 8 cores (the channel 11.1 minutes: spec group 7.3, planted faults 3.8; the core 6.4 minutes beside it) and about 68 CPU minutes, so a two-core machine needs about 35 minutes. The trim bench's 43 runs are the largest share (16.9 of the spec group's 46.7 CPU minutes), then the 40 untrimmed samples (5.9). The longest single runs are the trim bench at slow_cold (2.2 minutes) and the faults that rerun the model, dead-release and start-up benches (2.6 minutes each at their slowest corner).
+The clean-clone CI run of 8cdf555, which changed only documents and `.ci/run`'s time line since e54d412, gave the same verdicts and figures in 12.7 minutes of wall time on 8 cores (the channel 12.5 minutes: spec group 8.0, planted faults 4.5; the core 6.7 minutes beside it) and 74.9 CPU minutes, so a two-core machine needs about 40 minutes. In the run of e54d412 the trim bench's 43 runs were the largest share (16.9 of the spec group's 46.7 CPU minutes), then the 40 untrimmed samples (5.9), and the longest single runs were the trim bench at slow_cold (2.2 minutes) and the faults that rerun the model, dead-release and start-up benches (2.6 minutes each at their slowest corner).
 
 ### 6.1 Operating points
 
