@@ -7,7 +7,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval ::gorse::pipe {
-    namespace export require deck start send sweep pins finish fail core_alive core_rows \
+    namespace export require deck start send pins finish fail \
         supply_transfer ptat_ratio off_line off_gain solve solved_counts prepare last_temp
 
     # largest relative departure of a row's R1 voltage per kelvin from the
@@ -169,21 +169,6 @@ proc ::gorse::pipe::finish {} {
     close $log
 }
 
-# Runs an analysis and returns one list per row: scale, then each vector.
-proc ::gorse::pipe::sweep {analysis vectors rows} {
-    set file [file join $::env(SIGNOFF_DIR) sweep.txt]
-    file delete $file
-    send $analysis
-    send "wrdata $file [join $vectors]"
-    if {![file exists $file]} {
-        fail "no data from '$analysis'"
-    }
-    if {[catch {::gorse::wrdata::table $file [expr {[llength $vectors] + 1}] $rows} data]} {
-        fail "'$analysis': $data"
-    }
-    return $data
-}
-
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
@@ -197,12 +182,6 @@ proc ::gorse::pipe::pins {supply slope offset} {
     }
 }
 
-# Checks the core at the operating point of the present pins.
-proc ::gorse::pipe::core_alive {} {
-    send "op"
-    core_printed
-}
-
 # Checks the core in the operating point plot that is current.
 proc ::gorse::pipe::core_printed {} {
     variable core_floor
@@ -213,17 +192,6 @@ proc ::gorse::pipe::core_printed {} {
     }
     if {$core < $core_floor} {
         fail "core current missing at the operating point ($core V across half of R1)"
-    }
-}
-
-# Checks the core in every row of a sweep, from two columns of DB and E.
-proc ::gorse::pipe::core_rows {data column what} {
-    variable core_floor
-    foreach row $data {
-        set core [expr {[lindex $row $column] - [lindex $row [expr {$column + 1}]]}]
-        if {$core < $core_floor} {
-            fail "core current missing $what ([format %.4f $core] V across half of R1)"
-        }
     }
 }
 
