@@ -27,7 +27,7 @@ namespace eval ::gorse::pipe {
     variable core_floor 5e-3
 
     # Nets that carry a starting guess, each with its parameter in
-    # channel_nodeset.inc and its drift in volts per kelvin. The drifts are the
+    # channel_guess.inc and its drift in volts per kelvin. The drifts are the
     # design's own, the same at every corner within the guesses' reach.
     variable guesses {
         vout          ns_vout  2.0e-3

@@ -56,9 +56,9 @@ wrdata tian_reference.txt {$first}.vx {$first}.ix vx ix
 * R_foot is 12 resistor units and R1 is 8, so I_U * R1 is 8/12 of the step.
 
 * Vectors belong to the plot that made them, so the readings are carried
-* from one operating point to the next in string variables. Each point is
-* solved from the guesses at its temperature, and the reset that sets them
-* drops the code pin's alter, which is made again after it.
+* from one operating point to the next in string variables. Each temperature
+* is solved from the guesses at it, and the reset that sets them drops the
+* code pin's alter, which is made again after it.
 let level = @vsupply[dc]
 set high = "$&level"
 
@@ -71,9 +71,6 @@ let foot = v(xdut.xtrim.foot)
 let kelvin = v(tj) + 273.15
 set mid_cold = "$&foot"
 set kelvin_cold = "$&kelvin"
-alterparam ns_temp = -40
-reset
-option temp=-40
 alter voffset0 dc = $high
 op
 let foot = v(xdut.xtrim.foot)
@@ -88,9 +85,6 @@ let foot = v(xdut.xtrim.foot)
 let kelvin = v(tj) + 273.15
 set mid_room = "$&foot"
 set kelvin_room = "$&kelvin"
-alterparam ns_temp = 25
-reset
-option temp=25
 alter voffset0 dc = $high
 op
 let foot = v(xdut.xtrim.foot)
@@ -105,9 +99,6 @@ let foot = v(xdut.xtrim.foot)
 let kelvin = v(tj) + 273.15
 set mid_hot = "$&foot"
 set kelvin_hot = "$&kelvin"
-alterparam ns_temp = 125
-reset
-option temp=125
 alter voffset0 dc = $high
 op
 let foot = v(xdut.xtrim.foot)
