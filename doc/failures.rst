@@ -561,6 +561,14 @@ schematic at the corner named, or from the extracted core where a note says so.
    gives the whole 150 us run as the settling time, and the fault fails the
    row at every corner.
 
+4.25 Two points at one temperature gave infinite guesses
+   The model bench at slow_cold solves its corner point at -40 C and then
+   the untrimmed line from -40 C, so the line through the two nearest points
+   of one group divided by zero. ngspice refused the infinite parameters and
+   the pipe waited for it. The line now takes the nearest point at another
+   temperature, a group with one temperature moves along the design's
+   drifts (``tests/pipe.test``), and the pipe stops on a refused parameter.
+
 5. Layout
 =========
 
