@@ -87,7 +87,7 @@ core: layout
 # Corner crossings, outside CI
 # ------------------------------------------------------------------------------
 
-CROSSINGS        := ss_cold_lowres,ss_hot,ff_cold,ff_hot_low_supply,ff_highres
+CROSSINGS        := ss_cold_lowres,ss_room,ss_warm,ss_hot,ff_cold,ff_hot_low_supply,ff_highres
 CROSSING_BENCHES := loop span buffer reference startup dead_release ripple ripple_shift
 CROSSING_CORES   ?= 6
 

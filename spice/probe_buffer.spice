@@ -2,8 +2,8 @@
 * probe_buffer.spice   unity-gain Miller follower from TAP to VOUT
 * ==============================================================================
 
-.subckt probe_buffer IN OUT NB PB VDD VSS
-xamp  IN   OUT  OUT  NB   PB   VDD  VSS  probe_buffer_amp
+.subckt probe_buffer IN OUT SETTLE NB PB VDD VSS
+xamp  IN   OUT  OUT  SETTLE NB PB VDD VSS  probe_buffer_amp
 .ends probe_buffer
 
 * ==============================================================================
@@ -12,7 +12,7 @@ xamp  IN   OUT  OUT  NB   PB   VDD  VSS  probe_buffer_amp
 
 * Kept apart from probe_buffer so that a testbench can break the feedback at
 * INN. NB is not used, because the PMOS pair needs no NMOS bias.
-.subckt probe_buffer_amp INP INN OUT NB PB VDD VSS
+.subckt probe_buffer_amp INP INN OUT SETTLE NB PB VDD VSS
 
 * tail
 xmt   TAIL PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 x I_B, GBW set with Cc
@@ -21,8 +21,8 @@ xmt   TAIL PB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.
 * The n-well is tied to TAIL. On VDD, the pair's large gate-to-well
 * capacitance coupled supply ripple into the tap path.
 xm1a  N1   INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
-xm2a  N2   INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
-xm2b  N2   INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+xm2a  N2   F    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
+xm2b  N2   F    TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
 xm1b  N1   INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25  l=20  ad=7.25  as=7.25  pd=50.58  ps=50.58   $ 1000 um^2 a side, 0.5 mV sigma
 
 * load mirror
@@ -62,30 +62,29 @@ xcc2  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xcc3  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xcc4  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* input filter, 18 x 3.2 pF
-* With the tap tree's 60 kOhm to 75 kOhm this sets the channel's output pole
-* near 40 kHz at tt. It limits the noise that one ADC sample carries, and it
-* holds the input quiet at the buffer's crossover. Each m3_2 unit is stacked
-* over an m3_1 unit and shares its metal4 plate on INP, so the m3_1 bottom
-* plates are on VSS and the m3_2 bottom plates on INP.
-xcf1  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ 58 pF in all
-xcf2  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf3  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf4  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf5  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf6  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf7  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf8  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf9  VSS  INP  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf10 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
-xcf11 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
-xcf12 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
-xcf13 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
-xcf14 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
-xcf15 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
-xcf16 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
-xcf17 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
-xcf18 INP  VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+* input filter
+* R_F and C_F set the channel's output pole near 40 kHz. It limits the noise
+* that one ADC sample carries, and it holds the input quiet at the buffer's
+* crossover. R_F is about four times the string's own resistance at the
+* tap, so the pole spreads mostly with the poly, and SETTLE shorts it after
+* power-up and after a start-up. Each m3_2 unit is stacked over an m3_1 unit and shares
+* its metal4 plate on F, so the m3_1 bottom plates are on VSS and the m3_2
+* bottom plates on F.
+xrf1  INP  RF1  VSS  sky130_fd_pr__res_high_po w=0.69 l=50   $ 24 kOhm a unit, 240 kOhm in all at tt
+xrf2  RF1  RF2  VSS  sky130_fd_pr__res_high_po w=0.69 l=50
+xrf3  RF2  RF3  VSS  sky130_fd_pr__res_high_po w=0.69 l=50
+xrf4  RF3  RF4  VSS  sky130_fd_pr__res_high_po w=0.69 l=50
+xrf5  RF4  RF5  VSS  sky130_fd_pr__res_high_po w=0.69 l=50
+xrf6  RF5  RF6  VSS  sky130_fd_pr__res_high_po w=0.69 l=50
+xrf7  RF6  RF7  VSS  sky130_fd_pr__res_high_po w=0.69 l=50
+xrf8  RF7  RF8  VSS  sky130_fd_pr__res_high_po w=0.69 l=50
+xrf9  RF8  RF9  VSS  sky130_fd_pr__res_high_po w=0.69 l=50
+xrf10 RF9  F    VSS  sky130_fd_pr__res_high_po w=0.69 l=50
+xsw   INP  SETTLE F VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 kOhm to 17 kOhm on, both ends equal in operation
+xcf1  VSS  F    sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ 12.8 pF in all
+xcf2  VSS  F    sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf3  F    VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
+xcf4  F    VSS  sky130_fd_pr__cap_mim_m3_2 w=40 l=40
 
 * wire loads (estimate)
 cw1   TAIL VSS  300f  $ estimate, with the pair's n-well
@@ -93,5 +92,6 @@ cw2   N1   VSS  3f    $ estimate
 cw3   N2   VSS  5f    $ estimate
 cw4   NZ   VSS  3f    $ estimate
 cw5   OUT  VSS  5f    $ estimate
+cw6   F    VSS  5f    $ estimate
 
 .ends probe_buffer_amp

@@ -2,7 +2,7 @@
 * probe_ota.spice   two-stage Miller OTA with core start-up
 * ==============================================================================
 
-.subckt probe_ota INP INN OUT NB PB VDD VSS
+.subckt probe_ota INP INN OUT SETTLE NB PB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Tail bias
@@ -159,6 +159,23 @@ xsip XB  X   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1            ad=0.12 a
 xsu  X2  XB  SU  VDD sky130_fd_pr__pfet_01v8     w=1   l=1             ad=0.29 as=0.29 pd=2.58  ps=2.58   $ switch
 xsuc SU  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=8   l=4             ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 x I_B
 
+* ------------------------------------------------------------------------------
+* Settle timer
+* ------------------------------------------------------------------------------
+* SETTLE shorts the buffer's filter resistor while the start-up is asserted
+* and for 14 us to 34 us after it lets go, which outlasts the core loop's own
+* settling. SM is charged while X is high and then run down by a fixed
+* fraction of I_B, so a start-up that never asserts leaves SETTLE low.
+xtmp SM  XB  VDD VDD sky130_fd_pr__pfet_01v8     w=1   l=0.5           ad=0.29 as=0.29 pd=2.58  ps=2.58   $ charges SM in well under 1 us
+xtm1 SM  NB  TM1 VSS sky130_fd_pr__nfet_01v8     w=0.5 l=4             ad=0.145 as=0.145 pd=1.58 ps=1.58  $ three NB units in series, about I_B / 6
+xtm2 TM1 NB  TM2 VSS sky130_fd_pr__nfet_01v8     w=0.5 l=4             ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtm3 TM2 NB  VSS VSS sky130_fd_pr__nfet_01v8     w=0.5 l=4             ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtmc SM  VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                                          $ 3.2 pF for the delay
+xti1n SMB SM  VSS VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.5          ad=0.12 as=0.12 pd=1.42  ps=1.42   $ L=0.5 against leakage
+xti1p SMB SM  VDD VDD sky130_fd_pr__pfet_01v8    w=0.84 l=0.5          ad=0.24 as=0.24 pd=2.26  ps=2.26
+xti2n SETTLE SMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5          ad=0.12 as=0.12 pd=1.42  ps=1.42
+xti2p SETTLE SMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5          ad=0.24 as=0.24 pd=2.26  ps=2.26
+
 * wire load estimates
 cd1  D1  VSS 5f    $ estimate
 cd2  D2  VSS 5f    $ estimate
@@ -167,5 +184,6 @@ cout OUT VSS 20f   $ estimate
 cx1  X1  VSS 5f    $ estimate
 cx2  X2  VSS 5f    $ estimate
 ccb  CB  VSS 5f    $ estimate
+csm  SM  VSS 2f    $ estimate
 
 .ends probe_ota

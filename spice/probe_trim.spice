@@ -289,9 +289,17 @@ xd4_14 PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
 xd4_15 PZ PT OFFSET4_B OFFSET4 FOOT VSS VDD probe_trim_dac_unit
 
 * mid-scale sink
-xdmid PZ PT VSS VDD SD VSS VDD probe_trim_dac_unit
-xnd SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ large area, its offset is copied sixteen times
-xnk0  FOOT SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ equal to xnd, saturated above 0.1 V
+* Four units feed a diode of four, so SD charges and settles four times as
+* fast as with one. With one unit SD took about 40 us to charge at power-up.
+xdmid0 PZ PT VSS VDD SD VSS VDD probe_trim_dac_unit
+xdmid1 PZ PT VSS VDD SD VSS VDD probe_trim_dac_unit
+xdmid2 PZ PT VSS VDD SD VSS VDD probe_trim_dac_unit
+xdmid3 PZ PT VSS VDD SD VSS VDD probe_trim_dac_unit
+xnd0 SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ equal to each copy, four halve the diode's offset
+xnd1 SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd2 SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd3 SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnk0  FOOT SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ equal to the diode units, saturated above 0.1 V
 xnk1  FOOT SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnk2  FOOT SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnk3  FOOT SD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -501,7 +501,7 @@ test copy-channel {the benches' probed copy equals the top} -body {
 
 test copy-planted-inputs {a copy with the OTA inputs exchanged is caught} -body {
     copy_file tests cases copy_ota_inputs_exchanged.inc
-} -result {{only in the top (1): x {db a vg nb pb vdd 0} probe_ota} {only in the copy (1): x {a db vg nb pb vdd 0} probe_ota}}
+} -result {{only in the top (1): x {db a vg settle nb pb vdd 0} probe_ota} {only in the copy (1): x {a db vg settle nb pb vdd 0} probe_ota}}
 
 test copy-planted-capacitor {a copy without its tap wire capacitor is caught} -body {
     copy_file tests cases copy_tap_wire_missing.inc

@@ -47,10 +47,10 @@ xrefleg  PZ Z VDD VSS                                 probe_reference_leg
 xrefkick PZ Z PB VDD VSS                              probe_reference_kick
 cref_pz  PZ VSS 30f
 xcore    VG A DB_CORE E DO_CORE PC VDD VSS            probe_core
-xota     DB_OTA A_OTA OTA_OUT NB PB VDD VSS           probe_ota
+xota     DB_OTA A_OTA OTA_OUT SETTLE NB PB VDD VSS    probe_ota
 xtrim    DB E DO VG PZ TAP PB NB SLOPE0 SLOPE1 SLOPE2 SLOPE3 SLOPE4
 +        OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 VDD VSS probe_trim
-xbuffer  TAP BUFFER_FB VOUT NB PB VDD VSS             probe_buffer_amp
+xbuffer  TAP BUFFER_FB VOUT SETTLE NB PB VDD VSS      probe_buffer_amp
 
 * core port currents
 vsense_db     DB_CORE   DB      dc 0
@@ -77,6 +77,7 @@ cwire_vg  VG  VSS 50f
 cwire_a   A   VSS 20f
 cwire_db  DB  VSS 20f
 cwire_pz  PZ  VSS 30f
+cwire_settle SETTLE VSS 30f
 
 .ends gorse_probe_open
 
