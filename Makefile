@@ -12,7 +12,7 @@ SIGNOFF_CORES := gorse_probe=7 probe_core=1
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: demo test unit signoff sim $(BENCHES) core layout layout-png model crossings lock clean \
-        records records-supply plots plots-supply plots-draw model-records model-sweep model-step model-trim area
+        records records-supply records-startup plots plots-supply plots-startup plots-draw model-records model-sweep model-step model-trim area
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -119,9 +119,7 @@ records: layout model
 	set -o pipefail; time signoff sim $(RECORDS) model \
 	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/model \
 	  2>&1 | tee build/records/model.log
-	set -o pipefail; time signoff sim $(RECORDS) startup_record --at vdd=1.62 \
-	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/startup \
-	  2>&1 | tee build/records/startup.log
+	$(MAKE) records-startup
 	set -o pipefail; time signoff sim $(RECORDS) untrimmed block_spread \
 	  --corner tt --samples 40 -j $(RECORD_CORES) --out build/records/mismatch_tt \
 	  2>&1 | tee build/records/mismatch_tt.log
@@ -134,6 +132,12 @@ records-supply: layout model
 	set -o pipefail; time signoff sim $(RECORDS) ripple ripple_shift noise \
 	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/supply \
 	  2>&1 | tee build/records/supply.log
+
+records-startup: layout model
+	@mkdir -p build/records
+	set -o pipefail; time signoff sim $(RECORDS) startup_record --at vdd=1.62 \
+	  --corner $(PLOT_CORNERS) -j $(RECORD_CORES) --out build/records/startup \
+	  2>&1 | tee build/records/startup.log
 
 model-sweep: model
 	@mkdir -p build/records
@@ -163,6 +167,9 @@ plots: records
 
 plots-supply: records-supply $(PLOT_VENV)/plots.stamp
 	set -o pipefail; $(PLOT_VENV)/bin/python doc/plots/plots.py --only-supply | tee build/records/supply_tables.txt
+
+plots-startup: records-startup $(PLOT_VENV)/plots.stamp
+	set -o pipefail; $(PLOT_VENV)/bin/python doc/plots/plots.py --only-startup | tee build/records/startup_tables.txt
 
 area:
 	tclsh doc/area.tcl

@@ -10,10 +10,10 @@
 .option num_threads=1
 
 * Supply
-* The first ramp starts from a discharged channel. After 200 us the running
+* The first ramp starts from a discharged channel. After 250 us the running
 * channel is powered down in 10 us and left off for 1 ms, then ramped again.
 * Charge left on the OTA's input pair and on NB delays the second start.
-.param ramp=10u hold=200u off=1m
+.param ramp=10u hold=250u off=1m
 .param restart={hold + ramp + off}
 .csparam hold={hold}
 .csparam restart={restart}
@@ -22,12 +22,12 @@ rsupply supply vdd 1
 
 .control
 save v(vout) v(tj)
-tran 50n 1.41m 0 100n
+tran 50n 1.47m 0 100n
 
 * run complete
 let last = length(time) - 1
 let stop = time[last]
-if stop < 1.4099m
+if stop < 1.4699m
   echo "startup: transient stopped at $&stop s"
   quit 1
 end

@@ -595,12 +595,17 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--only-supply", action="store_true",
                         help="draw only the supply rejection and noise curves")
+    parser.add_argument("--only-startup", action="store_true",
+                        help="draw only the start-up curve")
     parser.add_argument("--allow-missing-trim-errors", action="store_true",
                         help="exit 0 while the trim bench writes no trim_errors.txt")
     options = parser.parse_args()
     options.out.mkdir(parents=True, exist_ok=True)
 
     try:
+        if options.only_startup:
+            startup(options.records, options.out)
+            return 0
         supply_rejection(options.records, options.out)
         noise(options.records, options.out)
         if options.only_supply:
