@@ -36,6 +36,7 @@ The block diagram shows the five blocks and the nets between them.
    | beta multiplier, |        | two-stage,   |<-- A ---| Q1 + 8 x Q2 with legs,    |
    | start-ups, PC,   |<-- A --------------------------| cascoded mirror units     |
    | reference leg    |        | core start-up|<-- DB --| (2 A, 2 B, 8 output)      |
+   |                  |        | settle timer |         |                           |
    +--------+---------+        +--------------+         +--+-------+------+---------+
             | PZ                                          DB       E      DO
             v                                              v       v      v
@@ -45,8 +46,9 @@ The block diagram shows the five blocks and the nets between them.
    +-----------------------------------------------------------------+---------+
                                                                       | TAP
                                         +--------------+              |
-                                        | probe_buffer |<-------------+
-                                        | follower     |--------> VOUT, 10 pF
+           SETTLE, from probe_ota ----->| probe_buffer |<-------------+
+                                        | R_F, C_F,    |--------> VOUT, 10 pF
+                                        | follower     |
                                         +--------------+
 
 2. Pins
@@ -130,27 +132,58 @@ row for the core start-up (section 4.1).
 ------------
 
 The beta multiplier, the core loop and the DAC's reference leg each have a
-dead state and a start-up of their own. On a supply ramp the core starts
-through displacement currents, so the core start-up is shown from a dead
-core at a held supply: the core is held off for the initial solution only
-(VG 30 mV below VDD, the OTA's second-stage input at 0.05 V, A, DB and E at
-0 V) and then released, with SLOPE = 16 and OFFSET = 24. The table gives the
-settling time until the reading stays within 0.5 C of its final value, the
-final reading less the junction and the eight DAC steps, and the largest
-reading above the final one, from the extracted core (sign-off run of commit e54d412).
+dead state and a start-up of their own. The output pole near 40 kHz would
+take about 30 us to recover from the excursion that a start-up leaves on
+the tap, so a settle timer in the OTA shorts the buffer's filter resistor
+R_F while the core start-up's sense node is high and for 9 us to 34 us after
+it falls. Its 3.2 pF is charged while the start-up is asserted and run down
+by about I_B / 6, and a start-up that never asserts leaves the filter as it
+is. The tap then follows the string within about 1 us. A supply dip that
+leaves node A up, such as 1 ms at 1.0 V, does not assert the start-up, and
+the recovery from it is slower (section 12).
+
+The start-up bench ramps VDD to 1.62 V in 10 us from a discharged channel,
+with SLOPE = 16 and OFFSET = 24. After 250 us it powers the running channel
+down in 10 us, leaves it off for 1 ms and ramps it again. The table gives
+both settling times, each from the start of its ramp until the reading stays
+within 0.5 C of its final value, from the extracted core ({RUN}). The
+row ``startup_settle`` takes the later of the two.
 
 =========================================== ============ ============ ============ ==========
 Figure                                      tt           slow_cold    fast_hot     Limit
 =========================================== ============ ============ ============ ==========
-Settling from the release                   29.1 us      43.5 us      27.8 us      50 us
-Final reading less its expected value       -0.37 C      -0.07 C      +0.36 C      1.5 C
-Largest reading above the final one         0.0 C        39.3 C       0.0 C
+Settling from a discharged channel          {C_TT}      {C_SC}      {C_FH}      50 us
+Settling after 1 ms off                     {R_TT}      {R_SC}      {R_FH}      50 us
 =========================================== ============ ============ ============ ==========
 
-At slow_cold the start-up pulls VG to 0.19 V, below its settled 0.35 V,
-before the loop takes over, and the reading passes about 39 C above its
-final value near 17 us before it settles. Without the core start-up the
-core stays dead at slow_cold, and leakage starts it only after about
+After a power-down NB keeps about 0.35 V, and the next ramp lifts it near the
+beta multiplier's start-up threshold, so at slow_cold the bias starts about
+4 us later than from a discharged channel. The settle timer covers that
+start. At the crossings the latest case is ss at 125 C, 40.5 us after 1 ms
+off (README, section 3). With SLOPE = 31 at slow_cold a copy of the bench
+gives 33.0 us from a discharged channel and 37.2 us after 1 ms off (commit
+8969900).
+
+On a supply ramp the core starts through displacement currents, so the core
+start-up is shown from a dead core at a held supply: the core is held off
+for the initial solution only (VG 30 mV below VDD, the OTA's second-stage
+input at 0.05 V, A, DB and E at 0 V) and then released, with SLOPE = 16 and
+OFFSET = 24. The table gives the settling time, the final reading less the
+junction and the eight DAC steps, and the largest reading above the final
+one, from the extracted core ({RUN}).
+
+=========================================== ============ ============ ============ ==========
+Figure                                      tt           slow_cold    fast_hot     Limit
+=========================================== ============ ============ ============ ==========
+Settling from the release                   {D_TT}      {D_SC}      {D_FH}      50 us
+Final reading less its expected value       {M_TT}      {M_SC}      {M_FH}      1.5 C
+Largest reading above the final one         {O_TT}      {O_SC}      {O_FH}
+=========================================== ============ ============ ============ ==========
+
+At slow_cold the start-up pulls VG below its settled 0.35 V before the loop
+takes over, and with R_F shorted the reading follows that excursion, about
+{O_SC} above its final value, before it settles. Without the core start-up
+the core stays dead at slow_cold, and leakage starts it only after about
 230 us at fast_hot and about 130 us at ss, high R, 105 C and 1.62 V. The
 row is the project's own (``dead_core_release``, at most 50 us).
 
@@ -462,12 +495,12 @@ held against VDD at every frequency: below the core loop's crossover by the
 loop, above it by the OTA's second stage, a pfet on VDD with the Miller
 capacitor across it. The buffer's input pair has its n-well on its common
 source, the tap tree's pfet wells sit on DO, PB carries 20 pF to VDD, and
-the buffer's 58 pF input filter with the tap tree's resistance is a pole
-near 40 kHz that also filters what the core injects above it.
+the buffer's input filter, 240 kOhm ahead of 12.8 pF, is a pole near 40 kHz
+that also filters what the core injects above it.
 
 The table gives the reading's change per volt of supply ripple, from the
 ripple bench's AC run of VDD to VOUT with untrimmed codes and the code pins
-following VDD (``make plots-supply`` at commit 2864b21, core extracted, the
+following VDD (``make plots-supply`` at commit 8969900, core extracted, the
 other blocks as schematics). The rows ``supply_rejection`` (at most 5 C/V
 from 1 Hz to 1 MHz) and ``ripple_mean_shift`` (at most 0.05 C) are the
 project's own and are judged at every corner.
@@ -476,14 +509,14 @@ project's own and are judged at every corner.
 Figure                          tt           slow_cold    fast_hot
 =============================== ============ ============ ============
 1 Hz                            0.0004 C/V   0.057 C/V    0.014 C/V
-1 kHz                           0.094 C/V    0.188 C/V    0.063 C/V
-10 kHz                          0.87 C/V     1.61 C/V     0.58 C/V
-100 kHz                         1.94 C/V     2.10 C/V     1.84 C/V
-1 MHz                           1.31 C/V     1.05 C/V     1.65 C/V
-Worst, 1 Hz to 1 MHz            1.97 C/V     2.73 C/V     1.84 C/V
-Frequency of the worst point    79 kHz       35 kHz       100 kHz
-Mean shift, 30 mV at 100 kHz    -0.0001 C    +0.0003 C    -0.0001 C
-Swing, 30 mV at 100 kHz         0.12 C pp    0.13 C pp    0.11 C pp
+1 kHz                           0.107 C/V    0.201 C/V    0.077 C/V
+10 kHz                          0.99 C/V     1.74 C/V     0.72 C/V
+100 kHz                         1.89 C/V     1.91 C/V     1.98 C/V
+1 MHz                           1.33 C/V     1.04 C/V     1.71 C/V
+Worst, 1 Hz to 1 MHz            2.12 C/V     3.01 C/V     1.99 C/V
+Frequency of the worst point    50 kHz       32 kHz       89 kHz
+Mean shift, 30 mV at 100 kHz    -0.00005 C   -0.00024 C   -0.00007 C
+Swing, 30 mV at 100 kHz         0.11 C pp    0.12 C pp    0.12 C pp
 =============================== ============ ============ ============
 
 Before the change the same bench gave 1995 C/V at 200 kHz and a mean shift
@@ -507,19 +540,19 @@ does not depend on the output pole. The white floor above 1 kHz came mostly
 from the OTA's first-stage load and the beta multiplier, and the buffer's
 input filter now rolls it off above about 40 kHz. The table gives the
 density and the noise integrated from 1 Hz to the band's upper edge
-(``make plots-supply`` at commit 2864b21, core extracted). The row
+(``make plots-supply`` at commit 8969900, core extracted). The row
 ``output_noise`` is the project's own, at most 0.15 C rms to 10 MHz at every
 corner, so that one sample lies within 0.5 C at 3 sigma.
 
 =============================== ============ ============ ============
 Figure                          tt           slow_cold    fast_hot
 =============================== ============ ============ ============
-Density at 1 Hz                 41.9 uV/rtHz 43.0 uV/rtHz 39.8 uV/rtHz
-Density at 1 kHz                1.58 uV/rtHz 1.64 uV/rtHz 1.52 uV/rtHz
-Density at 100 kHz              0.28 uV/rtHz 0.22 uV/rtHz 0.35 uV/rtHz
+Density at 1 Hz                 41.8 uV/rtHz 43.0 uV/rtHz 39.8 uV/rtHz
+Density at 1 kHz                1.58 uV/rtHz 1.63 uV/rtHz 1.52 uV/rtHz
+Density at 100 kHz              0.30 uV/rtHz 0.23 uV/rtHz 0.37 uV/rtHz
 1 Hz to 1 kHz                   0.057 C rms  0.059 C rms  0.055 C rms
-1 Hz to 100 kHz                 0.108 C rms  0.105 C rms  0.113 C rms
-1 Hz to 10 MHz                  0.119 C rms  0.112 C rms  0.132 C rms
+1 Hz to 100 kHz                 0.110 C rms  0.107 C rms  0.115 C rms
+1 Hz to 10 MHz                  0.121 C rms  0.113 C rms  0.134 C rms
 =============================== ============ ============ ============
 
 Before the change the channel gave 0.216 C rms at tt. A trim reading must
@@ -534,27 +567,28 @@ as section 6 gives.
 =======
 
 Only the core is drawn. The table gives each block's device area from its
-schematic (``make area``, which runs ``doc/area.tcl``): gate area W L,
-resistor body W L without the heads, MIM plate and the kit's 6.70 um pnp
-cell. The core's drawn area, 113,520 um^2 (about 455 um by 249 um, sign-off
+schematic (``make area`` at commit 8969900, which runs ``doc/area.tcl``):
+gate area W L, resistor body W L without the heads, MIM plate and the kit's
+6.70 um pnp cell. The core's drawn area, 113,520 um^2 (about 455 um by 249 um, sign-off
 run of 88215d7), is 1.5 times its device area, which gives a rough scale for
 the blocks not yet drawn.
 
 ============== ========== ========== ========== ========== ===========
 Block          Gate       Resistor   MIM        pnp        Total
 ============== ========== ========== ========== ========== ===========
-probe_bias     1,300      44,087     1,600      0          46,987
+probe_bias     3,700      44,087     1,600      0          49,387
 probe_core     2,688      72,239     0          404        75,331
-probe_ota      8,593      1,594      4,900      0          15,087
-probe_trim     6,873      99,329     0          0          106,202
-probe_buffer   2,312      2,656      2,704      0          7,672
-channel        21,766     219,905    9,204      404        251,279
+probe_ota      9,132      1,594      11,500     0          22,226
+probe_trim     7,218      99,329     0          0          106,547
+probe_buffer   2,313      3,001      9,104      0          14,418
+channel        25,051     220,250    22,204     404        267,909
 ============== ========== ========== ========== ========== ===========
 
-All figures are in um^2. The resistors take 88 % of the device area. The
-slope string's steps need only about 5 % accuracy and the emitter legs only
-need to hold at least half of R1, so both can be shrunk in a later revision,
-keeping the legs' share of R1.
+All figures are in um^2, and a MIM unit stacked over another counts both
+plates. The resistors take 82 % of the device area. The slope string's
+steps need only about 5 % accuracy and the emitter legs only need to hold at
+least half of R1, so both can be shrunk in a later revision, keeping the
+legs' share of R1.
 
 10. Layout
 ==========
@@ -593,9 +627,10 @@ the sign-off run of 88215d7.
 11. Curves
 ==========
 
-The start-up on a 10 us ramp to 1.62 V (OFFSET = 24) and the core loop's
-gain and phase at the three corners come from the record runs of
-``make records``, with the core extracted.
+The start-up on a 10 us ramp to 1.62 V (OFFSET = 24) from a discharged
+channel comes from ``make plots-startup`` at commit 8969900, and the core
+loop's gain and phase at the three corners from the record run of
+``make records`` at commit 2a960cd, both with the core extracted.
 
 .. image:: plots/startup.png
    :width: 600px
@@ -616,20 +651,19 @@ slow_cold (trim).
 12. Open items
 ==============
 
-Every row of the specification is met, and the release runs give SIGNOFF
-PASS (README, section 6). These items are the project's own and are listed
-with their reasons in ``signoff/pending``.
+Every row of the specification is met at the three corners and at the
+crossings run (README, section 3). These items are the project's own and are
+listed with their reasons in ``signoff/pending``.
 
-* The 10 us ramp settles in 70.7 us at the ss_hot crossing, because the
-  buffer's input filter takes the tap tree's resistance, which is highest
-  there, and a smaller capacitor would break the noise row at fast_hot.
-* With SLOPE = 31 the 10 us ramp settles in 50.6 us at slow_cold, against
-  46.9 us at the start-up bench's own codes.
-* The release from a dead core settles in 62.5 us at the ss_hot crossing,
-  for the same cause as the ramp there.
 * Only the core is drawn. The other four blocks are simulated as schematics
   with estimated wire loads, and their areas in section 9 are device areas.
 * The trim block's resistors and the core's emitter legs sit in different
   blocks, so a gradient between them moves the reading by 0.073 C per
   kelvin (section 10) until the other blocks are drawn about the pnp array.
 * The shutdown mode (an EN pin) is not built yet.
+* After 1 ms at 1.0 V the 10 us ramp back to the supply settles in 52.0 us
+  at tt, with the reading 347 C above its final value on the way, and in
+  93.8 us at slow_cold. Node A stays up through such a dip, so the settle
+  timer stays off, and at slow_cold NB waits near the bias start-up's trip
+  point. These figures come from the review of plan change P16; no bench
+  of the project runs a dip yet.

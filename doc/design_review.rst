@@ -756,3 +756,22 @@ reference or gradient benches, the crossings or a whole sign-off run.
 The reviewer also measured that under ``reltol`` 1e-5 a point still
 depends on its guess by about 3 uV (0.0015 C), and the bench's comment was
 corrected to say so.
+
+11. Review of plan change P16
+=============================
+
+.. list-table:: Findings on P16
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - Z1, Z2
+     - 1 ms at 1.0 V leaves the settle timer off: 52.0 us at tt, 93.8 us
+       at slow_cold. Delay only 9 us at fast_hot.
+     - medium
+     - Listed as brownout_recovery; delay range corrected.
+     - Reviewer's decks; no bench yet.

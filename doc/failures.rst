@@ -243,6 +243,15 @@ schematic at the corner named, or from the extracted core where a note says so.
    worked, but it charged the Miller capacitor to VDD and the 10 us ramp
    then took 54.3 us at slow_cold, against 46.9 us with the source.
 
+1.20 Bias start late after a power-down
+   After 1 ms off at slow_cold NB keeps 0.34 V (0.39 V after 200 us), and
+   the next ramp lifts it to about 0.52 V, where the beta multiplier's
+   start-up device xsn still holds S low. The bias then starts about 13 us
+   after the ramp's start, against about 9 us from a discharged channel,
+   and the core follows it within 1 us. The start-up is not changed: its
+   trip point would have to move at every corner with NB in operation
+   between 0.6 V and 0.8 V. The settle timer (3.7) covers the later start.
+
 2. Trim network and reference leg
 =================================
 
@@ -291,6 +300,14 @@ schematic at the corner named, or from the extracted core where a note says so.
       kept: 1.889 mV to 1.892 mV at every corner and crossing, m within
       -0.017 and +0.015.
 
+2.7 Mid-scale sink slow to charge
+   With the filter resistor shorted after the start-up (3.7), the 10 us ramp
+   at ss, 75 C, 1.62 V, high R and C still settled in 53.5 us: DO fell by
+   22 mV from 26 us to 46 us while SD charged. One DAC unit of 59 nA fed
+   the sink's diode, against 3.6 pF of gate on SD, so SD took about 40 us
+   to reach its level. Four units now feed a diode of four units, with the
+   same sixteen copies, and the same ramp settles in 27.9 us.
+
 3. Output buffer
 ================
 
@@ -325,6 +342,26 @@ schematic at the corner named, or from the extracted core where a note says so.
    A 64 pF input filter gave 47.6 us of start-up settling at slow_cold
    against the 45 us aimed at. 58 pF gives 40.7 us, with fast_hot noise at
    0.132 C rms.
+
+3.7 Filter tail after every start-up
+   At ss, high R and C, 1.62 V the 10 us ramp from a discharged channel
+   settled in 52.0 us at 25 C, 60.8 us at 75 C and 69.2 us at 125 C, and at
+   slow_cold a ramp after 1 ms off settled in 57.6 us. The core loop had
+   settled 20 us to 25 us after the ramp's start in every case. The rest was
+   the 58 pF input filter recovering from 100 C to 190 C below its final
+   reading through the string below the tap, a time constant of 4.6 us at
+   slow_cold and about 7 us at ss, 75 C. The tap tree's five gates are only
+   4 kOhm to 16 kOhm of that path, so wider gates would not have helped, and
+   a smaller capacitor breaks the noise row at fast_hot. The pole is now
+   R_F, 240 kOhm of res_high_po at tt, ahead of 12.8 pF, and a settle timer
+   in the OTA shorts R_F while the core start-up is asserted and for 9 us
+   to 34 us after it (plan change P16). The delay is shortest at fast_hot,
+   where the start-up asserts partway up the ramp and charges the timer only
+   to about 1.36 V. The tap then follows the string
+   within about 1 us, and the slowest crossing, ss at 125 C, settles in
+   40.5 us. At ff, 125 C, 1.62 V the ramp now settles in 37.1 us against
+   30.2 us before, because the reading follows DO, which overshoots by
+   9 mV and decays as I_B settles through PB's 20 pF.
 
 4. Benches
 ==========
@@ -568,6 +605,14 @@ schematic at the corner named, or from the extracted core where a note says so.
    the pipe waited for it. The line now takes the nearest point at another
    temperature, a group with one temperature moves along the design's
    drifts (``tests/pipe.test``), and the pipe stops on a refused parameter.
+
+4.26 The start-up bench never started a running channel again
+   The start-up bench ramped every case from a discharged channel, and the
+   crossings at 1.62 V reached ss only at -40 C with low R and at 125 C, so
+   the misses at ss from 25 C up and after a power-down at slow_cold (3.7)
+   were not run. The bench now also powers the running channel down in
+   10 us, leaves it off for 1 ms and ramps it again, and gives the later of
+   the two settling times. The crossings gain ss at 25 C and 75 C.
 
 5. Layout
 =========

@@ -193,3 +193,28 @@ tt (1.8 V, 25 C) unless a corner is named.
        iterations. The trim bench at fast_hot fell from about 13 minutes to
        2.3 minutes with no point stepping, and its re-solving of false
        points after a reset is gone (design failure note 4.17).
+   * - P16
+     - Plan section 8, settling: the output pole's resistance is a fixed
+       res_high_po ahead of the filter capacitor, with the tap tree's gates
+       wide enough to be small beside it, and a settle mode may short that
+       resistor while a start-up is asserted and for a delay that outlasts
+       it.
+     - The tap tree's gates stay W = 1, L = 0.15. R_F, ten res_high_po
+       units w = 0.69, l = 50 (240 kOhm at tt), sits ahead of C_F, four MIM
+       units (12.8 pF), in probe_buffer, and gives the pole of the former
+       58 pF within 4 %. probe_ota gains a settle timer and an output port
+       SETTLE, and probe_buffer an input port SETTLE: SM is charged while
+       the core start-up's sense node X is high and run down by about
+       I_B / 6 into 3.2 pF, and while SETTLE is high an nfet_01v8_lvt
+       W = 2, L = 0.5 shorts R_F. The mid-scale sink's diode is four units
+       fed by four DAC units, with its sixteen copies as before.
+     - The five gates of a tap path are 4 kOhm to 16 kOhm, and most of the
+       60 kOhm to 100 kOhm at the tap is the string below it, so the pole
+       already spread only with the poly and wider gates would not shorten
+       the settling. The tail came from the excursion: the filter recovered
+       from 100 C to 190 C below its final reading after the core loop had
+       settled, and the 10 us ramp took up to 69.2 us at ss, 125 C. With
+       R_F shorted the tap follows the string within about 1 us. The sink's
+       diode then set the next tail, one 59 nA unit charging 3.6 pF of gate
+       for about 40 us.
+

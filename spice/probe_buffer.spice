@@ -65,10 +65,10 @@ xcc4  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * input filter
 * R_F and C_F set the channel's output pole near 40 kHz. It limits the noise
 * that one ADC sample carries, and it holds the input quiet at the buffer's
-* crossover. R_F is about four times the string's own resistance at the
-* tap, so the pole spreads mostly with the poly, and SETTLE shorts it after
-* power-up and after a start-up. Each m3_2 unit is stacked over an m3_1 unit and shares
-* its metal4 plate on F, so the m3_1 bottom plates are on VSS and the m3_2
+* crossover. R_F is about four times the string's resistance at the tap, so
+* the pole spreads mostly with the poly. SETTLE shorts R_F after a core
+* start-up. Each m3_2 unit is stacked over an m3_1 unit and shares its
+* metal4 plate on F, so the m3_1 bottom plates are on VSS and the m3_2
 * bottom plates on F.
 xrf1  INP  RF1  VSS  sky130_fd_pr__res_high_po w=0.69 l=50   $ 24 kOhm a unit, 240 kOhm in all at tt
 xrf2  RF1  RF2  VSS  sky130_fd_pr__res_high_po w=0.69 l=50

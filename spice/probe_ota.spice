@@ -163,7 +163,7 @@ xsuc SU  PB  VDD VDD sky130_fd_pr__pfet_01v8     w=8   l=4             ad=2.32 a
 * Settle timer
 * ------------------------------------------------------------------------------
 * SETTLE shorts the buffer's filter resistor while the start-up is asserted
-* and for 14 us to 34 us after it lets go, which outlasts the core loop's own
+* and for 9 us to 34 us after it lets go, which outlasts the core loop's own
 * settling. SM is charged while X is high and then run down by a fixed
 * fraction of I_B, so a start-up that never asserts leaves SETTLE low.
 xtmp SM  XB  VDD VDD sky130_fd_pr__pfet_01v8     w=1   l=0.5           ad=0.29 as=0.29 pd=2.58  ps=2.58   $ charges SM in well under 1 us

@@ -4,7 +4,7 @@ gorse-probe is a hot-spot temperature sensor IP for SKY130. It is placed beside 
 
 The voltage comes from the delta-VBE of nine pnp_05v5 W3p40L3p40 units at equal currents, one alone (Q1) and eight in parallel (Q2), each Q2 unit with its own emitter leg. A two-stage OTA forces Q1's emitter and the top of R1 to one voltage, so R1 carries a PTAT current. A cascoded mirror copies four times that current into a tapped res_high_po string. A transmission-gate tree picks one of 32 taps for slope, and a signed pfet current DAC into the foot resistor sets the offset. Each DAC unit sums a CTAT half, mirrored from a reference leg that forces VEB1 across R_Z, and a PTAT half, copied from a bank that carries one core mirror unit's current. A two-stage Miller follower drives the tap onto VOUT and its 10 pF load. The channel contains no synthesised logic.
 
-The channel is built to sit beside a power stage that switches at 100 kHz to 1 MHz. The OTA's second stage is a pfet on VDD with its Miller capacitor across it, so the mirror gates follow VDD at every frequency, and a 58 pF filter at the buffer's input, with the tap tree's resistance, sets an output pole near 40 kHz that limits the noise one ADC sample carries. The project holds itself to three rows of its own for this: at most 5 C per volt of supply ripple from 1 Hz to 1 MHz, at most 0.05 C of mean shift under 30 mV of ripple at 100 kHz, and at most 0.15 C rms of output noise from 1 Hz to 10 MHz, each at every corner.
+The channel is built to sit beside a power stage that switches at 100 kHz to 1 MHz. The OTA's second stage is a pfet on VDD with its Miller capacitor across it, so the mirror gates follow VDD at every frequency, and a 240 kOhm resistor with 12.8 pF at the buffer's input sets an output pole near 40 kHz that limits the noise one ADC sample carries. After the core start-up has acted, a settle timer in the OTA shorts that resistor for 9 us to 34 us, so the reading settles with the string and not with the pole. The project holds itself to three rows of its own for this: at most 5 C per volt of supply ripple from 1 Hz to 1 MHz, at most 0.05 C of mean shift under 30 mV of ripple at 100 kHz, and at most 0.15 C rms of output noise from 1 Hz to 10 MHz, each at every corner.
 
 The core (probe_core) is drawn in Magic and every bench simulates it from its extracted layout. The other four blocks are schematics with estimated wire loads. A Verilog-A model of the channel, with a thermal pin, serves the chip's own simulations, and the datasheet is `doc/datasheet.rst`.
 
@@ -21,6 +21,7 @@ The five blocks and the nets between them are shown below.
    | beta multiplier, |        | two-stage,   |<-- A ---| Q1 + 8 x Q2 with legs,    |
    | start-ups, PC,   |<-- A ------------------------- -| cascoded mirror units     |
    | reference leg    |        | core start-up|<-- DB --| (2 A, 2 B, 8 output)      |
+   |                  |        | settle timer |         |                           |
    +--------+---------+        +--------------+         +--+-------+------+---------+
             | PZ                                          DB       E      DO
             v                                              v       v      v
@@ -30,8 +31,9 @@ The five blocks and the nets between them are shown below.
    +-----------------------------------------------------------------+---------+
                                                                       | TAP
                                         +--------------+              |
-                                        | probe_buffer |<-------------+
-                                        | follower     |--------> VOUT, 10 pF
+           SETTLE, from probe_ota ----->| probe_buffer |<-------------+
+                                        | R_F, C_F,    |--------> VOUT, 10 pF
+                                        | follower     |
                                         +--------------+
 ```
 
@@ -94,22 +96,23 @@ The planted faults were caught as follows: the OTA's Miller network returned to 
 
 The figures after trim moved by up to 0.015 C from the run of 4bef150 (0.82 C at slow_cold, 0.52 C at fast_hot, model 0.068 C against 0.066 C at tt), because every point is now solved on its own at a tighter tolerance rather than in a `.dc TEMP` sweep at 1e-4 (design failure notes 4.17 and 4.19). At fast_hot, -40 C and 1.62 V with codes 15 and 18, a solve at `reltol` 1e-7 gives 0.4673398 V, the value of this run.
 
-The corner crossings were run once outside CI with `make crossings` (`signoff sim signoff/crossings/crossings.toml loop span buffer reference startup ripple`) at commit 4e9a61a, with the core extracted from its layout. The start-up bench was run again at the crossings at commit 4bef150, after the OTA's start-up gained the source that turns its output device off, which is off in operation and leaves the other benches' figures as they were. Every row was met there except the start-up at ss_hot, 70.7 us against 50 us, which is listed in `signoff/pending` as `crossing_ss_hot_startup`: the buffer's input filter takes the tap tree's resistance, which is highest at ss and 125 C, and a smaller capacitor would break the noise row at fast_hot. The start-up runs are at 1.62 V. The dead-release bench was run at the crossings at commit e54d412: 23.9 / 62.5 / 23.4 / 33.0 / 40.4 us in the order of the table below, with final readings within 0.44 C of their expected values. ss_hot misses its 50 us for the same cause and is listed as `crossing_ss_hot_dead_release`.
+The corner crossings were run once outside CI at the seven crossings of `signoff/crossings/crossings.toml`, with the core extracted from its layout, and every row was met there. The start-up and dead-release benches ran at commit 8b0ecf0 (`signoff sim signoff/crossings/crossings.toml startup dead_release`) and the loop, span, buffer, reference, ripple and ripple-shift benches at commit 8969900, whose circuit is the same. The start-up runs are at 1.62 V, and at 8b0ecf0 the start-up bench held its first ramp for 200 us before the power-down instead of 250 us, which does not change its settling times. The release from a dead core overshoots most at the cold crossings, where the start-up pulls VG below its settled value and the shorted filter passes the excursion to the reading. One ss_hot span point needed gmin stepping.
 
-| Figure | ss, -40 C, low R | ss, 125 C | ff, -40 C | ff, 125 C, 1.62 V | ff, high R |
-|---|---|---|---|---|---|
-| Core loop phase margin | 74.1 deg | 71.5 deg | 72.6 deg | 66.2 deg | 72.9 deg |
-| OTA gain / CMRR | 120.6 / 127.8 dB | 120.9 / 128.8 dB | 123.7 / 147.9 dB | 118.5 / 100.2 dB | 123.2 / 139.9 dB |
-| OTA tail / pair VSD | 0.23 / 1.13 V | 0.87 / 0.42 V | 0.76 / 0.96 V | 1.01 / 0.26 V | 0.84 / 0.68 V |
-| Buffer phase margin, worst slope code | 74.4 deg | 77.1 deg | 73.7 deg | 68.6 deg | 78.8 deg |
-| Reference-leg phase margin | 65.5 deg | 72.0 deg | 63.1 deg | 73.0 deg | 63.3 deg |
-| Offset step I_U R_foot | 1.890 mV | 1.890 mV | 1.892 mV | 1.890 mV | 1.892 mV |
-| Slope span down / up | -7.26 / +6.80 % | -7.27 / +6.82 % | -7.26 / +6.80 % | -7.27 / +6.82 % | -7.27 / +6.81 % |
-| Offset span down / up | -15.06 / +14.13 C | -15.05 / +14.11 C | -15.09 / +14.15 C | -15.06 / +14.12 C | -15.13 / +14.19 C |
-| Settling after a 10 us ramp | 37.1 us | 70.7 us, missed | 34.9 us | 30.2 us | 45.9 us |
-| Start-up reading less its expected value | -0.25 C | +0.08 C | -0.38 C | +0.34 C | -0.44 C |
-| Supply ripple, worst / at | 2.84 C/V / 56 kHz | 2.05 C/V / 631 kHz | 2.14 C/V / 141 kHz | 2.19 C/V / 891 kHz | 2.23 C/V / 45 kHz |
-| Mean shift, 30 mV at 100 kHz | -0.0001 C | +0.0034 C | -0.0001 C | -0.0002 C | -0.0001 C |
+| Figure | ss, -40 C, low R | ss, 25 C | ss, 75 C | ss, 125 C | ff, -40 C | ff, 125 C, 1.62 V | ff, high R |
+|---|---|---|---|---|---|---|---|
+| Core loop phase margin | 74.1 deg | 74.2 deg | 72.7 deg | 71.5 deg | 72.6 deg | 66.2 deg | 72.9 deg |
+| OTA gain / CMRR | 120.6 / 127.8 dB | 121.9 / 141.0 dB | 121.8 / 145.7 dB | 120.9 / 128.6 dB | 123.7 / 147.8 dB | 118.5 / 100.2 dB | 123.1 / 139.8 dB |
+| OTA tail / pair VSD | 0.23 / 1.13 V | 0.49 / 0.85 V | 0.68 / 0.64 V | 0.87 / 0.42 V | 0.76 / 0.96 V | 1.01 / 0.26 V | 0.84 / 0.68 V |
+| Buffer phase margin, worst slope code | 74.9 deg | 79.4 deg | 78.3 deg | 77.3 deg | 74.2 deg | 69.7 deg | 78.8 deg |
+| Reference-leg phase margin | 66.0 deg | 65.9 deg | 69.0 deg | 72.4 deg | 63.6 deg | 73.3 deg | 63.7 deg |
+| Offset step I_U R_foot | 1.890 mV | 1.890 mV | 1.890 mV | 1.890 mV | 1.893 mV | 1.890 mV | 1.892 mV |
+| Slope span down / up | -7.26 / +6.80 % | -7.27 / +6.81 % | -7.27 / +6.82 % | -7.27 / +6.82 % | -7.26 / +6.80 % | -7.27 / +6.82 % | -7.27 / +6.81 % |
+| Offset span down / up | -15.06 / +14.12 C | -15.12 / +14.18 C | -15.10 / +14.16 C | -15.05 / +14.11 C | -15.09 / +14.15 C | -15.06 / +14.12 C | -15.13 / +14.19 C |
+| Settling after a 10 us ramp, discharged / after 1 ms off | 28.9 / 27.5 us | 28.0 / 32.5 us | 27.9 / 27.1 us | 39.5 / 40.5 us | 25.0 / 29.2 us | 37.1 / 37.1 us | 30.2 / 34.9 us |
+| Start-up reading less its expected value | -0.25 C | -0.31 C | -0.20 C | +0.07 C | -0.38 C | +0.33 C | -0.44 C |
+| Settling from a dead core / overshoot | 14.0 us / 121.1 C | 25.3 us / 68.3 C | 24.1 us / 31.1 C | 19.2 us / 2.0 C | 14.9 us / 107.2 C | 12.1 us / 0.0 C | 24.6 us / 42.8 C |
+| Supply ripple, worst / at | 3.30 C/V / 50 kHz | 2.68 C/V / 32 kHz | 2.63 C/V / 32 kHz | 2.78 C/V / 32 kHz | 2.03 C/V / 100 kHz | 2.76 C/V / 50 kHz | 2.39 C/V / 35 kHz |
+| Mean shift, 30 mV at 100 kHz | -0.0001 C | +0.0005 C | +0.0010 C | +0.0007 C | -0.0001 C | -0.0003 C | -0.0001 C |
 
 ## 4. Layout
 
@@ -146,6 +149,7 @@ bash .ci/run     # installs what is missing, then runs make test
 | `make model` | compiles `model/gorse_probe.va` with OpenVAF into `build/model/` |
 | `make records` | the record runs behind the datasheet, outside CI (`signoff/records/records.toml`), into `build/records/` |
 | `make plots-supply` | the ripple and noise benches at the three corners, and their two datasheet curves |
+| `make plots-startup` | the start-up record at the three corners, and its datasheet curve |
 | `make model-records` | the model's error after trim in 1 C steps at every corner, its thermal step, and a trim over 1000 model channels |
 | `make plots` | `make records`, `make model-records`, then the datasheet curves in `doc/plots/` |
 | `make area` | each block's device area from its schematic |
@@ -153,7 +157,7 @@ bash .ci/run     # installs what is missing, then runs make test
 | `make sim BENCH=model CORNER=c` | the model bench at one corner |
 | `make core CORNER=c` | the core's mirror-ratio bench |
 | `make signoff` | the full sign-off of `signoff/gorse_probe.toml` |
-| `make crossings` | each block's shortest bench at the five corner crossings, outside CI |
+| `make crossings` | each block's shortest bench at the seven corner crossings, outside CI |
 
 ## 6. Sign-off
 
@@ -161,7 +165,7 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 In the sign-off run of e54d412 both configurations gave SIGNOFF PASS: the channel with every row of the specification and of the project met at every corner and all nine planted faults caught, the core with zero DRC errors, an LVS match and its mirror-ratio row. The release runs, `signoff run signoff/gorse_probe.toml --release` and `signoff run signoff/probe_core.toml --release`, were run once on commit 8cdf555 in a clean clone on an otherwise quiet machine, side by side, and both gave SIGNOFF PASS (11.7 and 7.1 minutes).
 
-Every item that is not built or met yet is listed with its reason in `signoff/pending`, which CI prints. These are the project's own rows: the shutdown mode, the whole-channel gradient, and the start-up at the top slope code and at the ss_hot crossing.
+Every item that is not built or met yet is listed with its reason in `signoff/pending`, which CI prints. All three are the project's own: the shutdown mode, the whole-channel gradient and the recovery from a supply dip to 1.0 V, which the review of plan change P16 found slow (52.0 us at tt and 93.8 us at slow_cold after 1 ms at 1.0 V) because the dip leaves the core start-up, and so the settle timer, off.
 
 The clean-clone CI run of 8cdf555, which changed only documents and `.ci/run`'s time line since e54d412, gave the same verdicts and figures in 12.7 minutes of wall time on 8 cores (the channel 12.5 minutes: spec group 8.0, planted faults 4.5; the core 6.7 minutes beside it) and 74.9 CPU minutes, so a two-core machine needs about 40 minutes. In the run of e54d412 the trim bench's 43 runs were the largest share (16.9 of the spec group's 46.7 CPU minutes), then the 40 untrimmed samples (5.9), and the longest single runs were the trim bench at slow_cold (2.2 minutes) and the faults that rerun the model, dead-release and start-up benches (2.6 minutes each at their slowest corner).
 
@@ -176,6 +180,8 @@ Every run sets `optran 1 1 1 0 0 0` through `[spice] init`, so an operating poin
 The trim bench (`benches/trim.tcl`) drives one ngspice process, so that the readings at 25 C and 105 C and the sweep share one mismatch draw. It takes its codes from the production procedure in `trim/trim.tcl`. A nominal corner run solves 1.62 V, 1.8 V and 1.98 V in 15 C steps, each sweep starting at the end nearest the last point. A mismatch sample is judged only on the yield row, so it takes its two trim readings and the errors at -40 C and 125 C at 1.62 V. The bench tells the two apart by `SIGNOFF_SEED`, which signoff leaves empty for nominal runs. It fails on a false operating point: the voltage across R1's common half per kelvin must lie within 3 % of its value at the two trim readings, and VOUT over that voltage within 2 % of its sweep's median.
 
 The model bench (`benches/model.tcl`) drives the channel in the same way. At each corner it reads the untrimmed line at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step at SLOPE = 20 and the offset step at OFFSET = 20 at 25 C and 125 C, and fits the model's parameters. It then runs the compiled model in ngspice at those parameters and compares it with the channel at the same three temperatures and two supplies at the code pairs (10, 26) and (23, 5), which the extraction never uses, and at (10, 26) at 0 C and (23, 5) at 70 C at 1.8 V. The largest difference is `model.error_c`. It also fits the channel's supply transfer and prints the channel's and the model's ripple at 1 kHz, 100 kHz and 1 MHz. The model-codes bench (`benches/model_codes.sp`) solves the compiled model alone, at its default parameters, and holds its offset span to the channel's own span limits.
+
+The start-up bench (`benches/startup.sp`) ramps VDD through 1 ohm to 1.62 V in 10 us from a discharged channel at every corner, with SLOPE = 16, OFFSET = 24 and the code pins following VDD. After 250 us it powers the running channel down in 10 us, leaves it off for 1 ms and ramps it again. It gives `settle_cold_us` and `settle_restart_us`, each timed from the start of its ramp until VOUT stays within 0.5 C of its reading at the end of that run, and `settle_us`, the later of the two. Either final reading outside 1.5 C about the junction plus eight DAC steps stops the bench.
 
 The dead-release bench (`benches/dead_release.sp`) holds VDD at the corner's value through 1 ohm and holds the core dead for the operating point only (VG 30 mV below VDD, the OTA's X2 at 0.05 V, A, DB and E at 0 V), then releases it for 150 us with SLOPE = 16 and OFFSET = 24. It gives `settle_us`, timed from the release until VOUT stays within 0.5 C of its final value, with `final_miss_c` and `overshoot_c`. A final reading outside the start-up bench's window (1.5 C about the junction plus eight DAC steps) has not settled, and the bench then gives the whole run as its settling time. A supply ramp starts the core through displacement currents, so only this bench shows the core start-up at work.
 
@@ -195,7 +201,7 @@ Each planted fault is a patch in `tests/cases/faults/` that signoff applies to a
 | `dac_bits_exchanged` | the DAC's bits 3 and 4 exchanged | `offset_span_down` |
 | `dac_bits_exchanged_model` | the same slip, against the model | `model_agreement` |
 | `model_offset_reversed` | the model's offset term with its sign reversed | `model_offset_span_up` |
-| `core_startup_removed` | the core start-up removed | `dead_core_release` |
+| `core_startup_removed` | the core start-up's output devices left out | `dead_core_release` |
 | `reference_startup_removed` | the reference leg's start-up removed | `startup_settle` |
 | `q1_at_corner` | Q1 drawn at a corner of the array | `gradient_shift` |
 

@@ -24,6 +24,6 @@ Each `signoff sim` call empties its output folder first, so every call has a fol
 
 ## 3. Checks
 
-`make plots-supply` runs only the ripple and noise benches (folder `supply`) and draws their two curves with `--only-supply`. The noise table integrates the bench's density points over 1 Hz to 1 kHz, to 100 kHz and to 10 MHz, with the power taken as a power law between points, and stops when the 10 MHz band differs from the bench's own `rms_c` by more than 2 %.
+`make plots-supply` runs only the ripple and noise benches (folder `supply`) and draws their two curves with `--only-supply`. `make plots-startup` runs only the start-up record (folder `startup`) and draws its curve with `--only-startup`. The noise table integrates the bench's density points over 1 Hz to 1 kHz, to 100 kHz and to 10 MHz, with the power taken as a power law between points, and stops when the 10 MHz band differs from the bench's own `rms_c` by more than 2 %.
 
 The script stops with an error when a run folder, a figure, a data row or a frequency of the supply table is missing, when a run did not simulate the extracted core, when its phase margin differs from the loop bench's own post step by more than 0.01 deg, or when a PNG exceeds 100 KB.
