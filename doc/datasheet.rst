@@ -99,28 +99,29 @@ Figure                                      Trim    tt           slow_cold    fa
 =========================================== ======= ============ ============ ============ ==========
 Error, -40 C to 125 C, 1.62 V to 1.98 V     after   0.66 C       0.82 C       0.52 C       2.0 C
 Error, -40 C to 125 C, corner supply        before  0.34 C                                 2.0 C
-Worst of 40 mismatch samples at 25 C        before  7.36 C                                 10 C
+Worst of 40 mismatch samples at 25 C        before  7.05 C                                 10 C
 Mismatch samples within 2.5 C, 1.62 V       after                40 of 40                  38 of 40
-Reading change, 1.62 V to 1.98 V            after   0.014 C      0.015 C      0.013 C      0.1 C
+Reading change, 1.62 V to 1.98 V            after   0.014 C      0.016 C      0.014 C      0.1 C
 Shift under 2 C across the pnp array        before  0.029 C                                0.2 C
-Settling, 10 us ramp to 1.62 V, OFFSET 24           36.3 us      46.9 us      30.2 us      50 us
-Core loop phase margin                              72.2 deg     76.5 deg     65.9 deg     50 deg
-Buffer phase margin into 10 pF                      76.0 deg     81.1 deg     68.5 deg     50 deg
-Reference-leg phase margin                          65.8 deg     62.1 deg     72.7 deg     50 deg
-Supply current, 1.8 V, 25 C, OFFSET = 31            68.8 uA                                100 uA
+Settling, 10 us ramp to 1.62 V, OFFSET 24           26.7 us      36.9 us      37.2 us      50 us
+Settling, 1 ms ramp to 1.62 V, OFFSET 24            879.7 us     880.3 us     820.3 us     1050 us
+Core loop phase margin                              72.1 deg     76.5 deg     65.9 deg     50 deg
+Buffer phase margin into 10 pF                      76.2 deg     81.0 deg     69.6 deg     50 deg
+Reference-leg phase margin                          66.2 deg     62.6 deg     73.1 deg     50 deg
+Supply current, 1.8 V, 25 C, OFFSET = 31            69.0 uA                                100 uA
 Slope span down / up                                -7.27/+6.81  -7.26/+6.80  -7.27/+6.82  6 %
 Offset span down / up                               -15.1/+14.2  -15.1/+14.1  -15.1/+14.1  12 C
 Model against transistors (model)                   0.068 C      0.068 C      0.067 C      0.3 C
-Supply ripple, worst, 1 Hz to 1 MHz         before  1.96 C/V     2.72 C/V     1.84 C/V     5 C/V
-Mean shift, 30 mV at 100 kHz                before  -0.0001 C    +0.0003 C    -0.0001 C    0.05 C
-Output noise, 1 Hz to 10 MHz                before  0.119 C rms  0.112 C rms  0.132 C rms  0.15 C
-Settling from a dead core, held supply              29.1 us      43.5 us      27.8 us      50 us
+Supply ripple, worst, 1 Hz to 1 MHz         before  2.12 C/V     3.01 C/V     1.99 C/V     5 C/V
+Mean shift, 30 mV at 100 kHz                before  -0.00005 C   -0.00024 C   -0.00007 C   0.05 C
+Output noise, 1 Hz to 10 MHz                before  0.121 C rms  0.113 C rms  0.134 C rms  0.15 C
+Settling from a dead core, held supply              18.3 us      27.3 us      11.7 us      50 us
 =========================================== ======= ============ ============ ============ ==========
 
-All figures come from the sign-off run of commit e54d412: ``bash .ci/run`` on
+All figures come from the sign-off run of commit 12c57b0: ``bash .ci/run`` on
 a clean clone with an empty HOME, which runs ``signoff run`` on both
 configurations. The 40 mismatch samples after trim had a worst error of
-1.07 C at -40 C or 125 C. The span rows are in percent of the output for the
+0.92 C at -40 C or 125 C. The span rows are in percent of the output for the
 slope and in degrees for the offset, and their limits are -6 % and +6 %,
 -12 C and +12 C. The start-up is settled when the reading stays within
 0.5 C of its final value. The supply ripple, mean shift and noise rows are
@@ -146,14 +147,14 @@ The start-up bench ramps VDD to 1.62 V in 10 us from a discharged channel,
 with SLOPE = 16 and OFFSET = 24. After 250 us it powers the running channel
 down in 10 us, leaves it off for 1 ms and ramps it again. The table gives
 both settling times, each from the start of its ramp until the reading stays
-within 0.5 C of its final value, from the extracted core ({RUN}). The
-row ``startup_settle`` takes the later of the two.
+within 0.5 C of its final value, from the extracted core (sign-off run of
+commit 12c57b0). The row ``startup_settle`` takes the later of the two.
 
 =========================================== ============ ============ ============ ==========
 Figure                                      tt           slow_cold    fast_hot     Limit
 =========================================== ============ ============ ============ ==========
-Settling from a discharged channel          {C_TT}      {C_SC}      {C_FH}      50 us
-Settling after 1 ms off                     {R_TT}      {R_SC}      {R_FH}      50 us
+Settling from a discharged channel          22.1 us      32.8 us      37.1 us      50 us
+Settling after 1 ms off                     26.7 us      36.9 us      37.2 us      50 us
 =========================================== ============ ============ ============ ==========
 
 After a power-down NB keeps about 0.35 V, and the next ramp lifts it near the
@@ -170,19 +171,20 @@ for the initial solution only (VG 30 mV below VDD, the OTA's second-stage
 input at 0.05 V, A, DB and E at 0 V) and then released, with SLOPE = 16 and
 OFFSET = 24. The table gives the settling time, the final reading less the
 junction and the eight DAC steps, and the largest reading above the final
-one, from the extracted core ({RUN}).
+one, from the extracted core (sign-off run of commit 12c57b0).
 
 =========================================== ============ ============ ============ ==========
 Figure                                      tt           slow_cold    fast_hot     Limit
 =========================================== ============ ============ ============ ==========
-Settling from the release                   {D_TT}      {D_SC}      {D_FH}      50 us
-Final reading less its expected value       {M_TT}      {M_SC}      {M_FH}      1.5 C
-Largest reading above the final one         {O_TT}      {O_SC}      {O_FH}
+Settling from the release                   18.3 us      27.3 us      11.7 us      50 us
+Final reading less its expected value       -0.37 C      -0.07 C      +0.36 C      1.5 C
+Largest reading above the final one         61.8 C       109.5 C      8.7 C
 =========================================== ============ ============ ============ ==========
 
 At slow_cold the start-up pulls VG below its settled 0.35 V before the loop
-takes over, and with R_F shorted the reading follows that excursion, about
-{O_SC} above its final value, before it settles. Without the core start-up
+takes over, and with R_F shorted the reading follows that excursion, 109.5 C
+above its final value, before it settles. At tt the reading rises 61.8 C
+above its final value; the cause there was not traced. Without the core start-up
 the core stays dead at slow_cold, and leakage starts it only after about
 230 us at fast_hot and about 130 us at ss, high R, 105 C and 1.62 V. The
 row is the project's own (``dead_core_release``, at most 50 us).
@@ -218,8 +220,8 @@ Worst of 40 samples                         7.1 C        7.43 C
 The plan's pnp, mirror, resistor and DAC terms (0.9, 0.7, 0.45, 0.4 and
 0.3 C) are shown as their root sum. The OTA's offset is the largest term.
 This record predates the OTA's folded first stage and was not run again
-after it. On the changed channel the sign-off run of e54d412 gives a worst
-of 7.36 C over the same 40 draws, and the systematic error at 25 C is
+after it. On the changed channel the sign-off run of commit 12c57b0 gives a
+worst of 7.05 C over the same 40 draws, and the systematic error at 25 C is
 -0.34 C.
 Its pair is 3000 um^2 a side, and the measured sigma is 0.605 mV against
 the plan's 0.40 mV.
@@ -231,7 +233,8 @@ The trim removes each channel's own offset and gain, so what is left after
 trim is the code resolution, the bow of the reading over temperature, the
 offset step's spread over corners, the supply and the layout. The plan's
 budget at the 2-sigma mismatch sample is set beside the figures measured
-with the transistors.
+with the transistors (sign-off run of commit 12c57b0, and the crossings of
+README section 3 for the offset step).
 
 =========================================== ============ ==========================================
 Term                                        Plan         Measured
@@ -242,17 +245,17 @@ Code steps after the joint search           0.6 C        half an offset step is 
 Bow, base current, mirror and DAC shape     0.4 C        bow of the untrimmed line about
                                                          0.34 C between the ends (the model's
                                                          square term, section 7)
-Offset step spread over corners             0.15 C       step 1.889 mV to 1.892 mV at the
+Offset step spread over corners             0.15 C       step 1.890 mV to 1.893 mV at the
                                                          corners and crossings, 0.2 %, under
                                                          0.02 C on a 5 C correction
-Supply, 1.62 V to 1.98 V                    0.2 C        0.013 C to 0.015 C (reading change after trim)
+Supply, 1.62 V to 1.98 V                    0.2 C        0.014 C to 0.016 C (reading change after trim)
 Gradient of a nearby power stage            0.05 C       0.029 C for 2 C across the array
 Gradient beyond the array, trim resistors   not budgeted +0.073 C per kelvin on the trim
 against the core's emitter legs                          block's resistors, -0.073 C per kelvin
                                                          on the legs (review of the built
                                                          specification, dtemp on the schematic)
 Extraction                                  0.1 C        the core is extracted in every figure
-Worst at the 2-sigma sample                 1.6 C        1.07 C worst of 40 samples at
+Worst at the 2-sigma sample                 1.6 C        0.92 C worst of 40 samples at
                                                          slow_cold, 1.62 V, -40 C and 125 C
 =========================================== ============ ==========================================
 
@@ -301,9 +304,11 @@ after trim at 3 sigma, each reading must average N samples with
 
 which is 80 samples for the output noise limit of 0.15 C rms (section 8) and
 166 for the 0.216 C rms that the channel had before its output pole. The
-samples of one reading must be spread over at least 1 s, so that the flicker
-noise from 1 Hz up averages as well. The result reports the count it was
-given (``samples``) and the count needed (``samples_needed``), and
+samples of one reading must be spread over at least 1 s. The samples average
+the noise from about 1 Hz up. Flicker noise below 1 Hz, which readings taken
+minutes apart do not share, is not averaged and is not in the 0.1 C. The
+result reports the count it was given (``samples``) and the count needed
+(``samples_needed``), and
 ``::gorse::trim::samples_needed -noise_rms_c X`` gives the count for another
 noise figure. A list that is empty or holds a value that is not a number is
 refused, and so is a list with a sample further than 5 noise sigmas (1.5 mV
@@ -347,15 +352,16 @@ gain at DC, so the static supply terms above still set the DC reading:
 
 The model bench fits the sections at each corner to an AC run of the
 channel from VDD to VOUT with codes 16 and the code pins following VDD, by
-vector fitting with the error weighted by 1 / |H|, and takes the lowest
+vector fitting with the error weighted by ``1 / |H|``, and takes the lowest
 order of 2, 4, 6 or 8 poles that fits within 1 % rms. Unused sections keep
 zero gains. The sections are linear, so the model gives the ripple that a
 reading carries but not a rectified shift of its mean. The
 square term holds the small bow of VBE and of the mirror's output
 resistance. A code pin reads as a bit at half the supply, through a tanh
 edge 5 mV wide so that the model stays continuous. VOUT is driven through
-100 ohm, and VDD draws a constant 68.8 uA, the idd bench's figure at tt. The model uses no event
-functions, because OpenVAF compiles only continuous-time Verilog-A
+100 ohm, and VDD draws a constant 68.8 uA, the idd bench's figure at tt
+before the settle timer (69.0 uA in the sign-off run of commit 12c57b0). The
+model uses no event functions, because OpenVAF compiles only continuous-time Verilog-A
 correctly.
 
 7.2 Thermal pin
@@ -374,18 +380,18 @@ The model bench (``benches/model.tcl``) extracts the parameters at each
 corner from the channel with the core extracted. It reads the untrimmed line
 at -40 C, 25 C and 125 C at 1.62 V and 1.98 V, the slope step from SLOPE = 20
 and the offset step and its shape from OFFSET = 20 at 25 C and 125 C, at
-1.62 V. The table gives the parameters of the sign-off run of commit e54d412 (CI on a
-clean clone). The ripple sections' frequencies, dampings and gains are
+1.62 V. The table gives the parameters of the sign-off run of commit 12c57b0
+(CI on a clean clone). The ripple sections' frequencies, dampings and gains are
 printed by the same run and differ from corner to corner.
 
 ====================== ============ ============ ============ ===========
 Parameter              tt           slow_cold    fast_hot     Unit
 ====================== ============ ============ ============ ===========
-a (line_slope)         2.00158      1.99856      2.00514      mV/K
-b (line_intercept)     -1.144       -0.121       -2.252       mV
-c (line_curvature)     0.1007       0.1004       0.1033       uV/K^2
-a_V (supply_slope)     0.706        1.066        0.501        uV/K/V
-b_V (supply_intercept) -0.2113      -0.3258      -0.1439      mV/V
+a (line_slope)         2.00154      1.99851      2.00511      mV/K
+b (line_intercept)     -1.132       -0.107       -2.242       mV
+c (line_curvature)     0.1001       0.0996       0.1028       uV/K^2
+a_V (supply_slope)     0.724        1.094        0.513        uV/K/V
+b_V (supply_intercept) -0.2168      -0.3341      -0.1477      mV/V
 k (slope_step)         0.45416      0.45414      0.45418      %
 d (offset_step)        1.8900       1.8903       1.8898       mV
 m (dac_shape)          -0.0158      -0.0162      -0.0143
@@ -419,19 +425,17 @@ to the reading, in C/V, channel first.
 ==================== ================ ================ ================
 Frequency            tt               slow_cold        fast_hot
 ==================== ================ ================ ================
-1 kHz                0.0935 / 0.0936  0.188 / 0.185    0.0627 / 0.0677
-100 kHz              1.93 / 1.93      2.09 / 2.11      1.84 / 1.85
-1 MHz                1.30 / 1.29      1.04 / 1.05      1.64 / 1.65
+1 kHz                0.107 / 0.107    0.201 / 0.198    0.0775 / 0.0818
+100 kHz              1.89 / 1.89      1.91 / 1.93      1.98 / 1.97
+1 MHz                1.33 / 1.33      1.04 / 1.06      1.71 / 1.72
 ==================== ================ ================ ================
 
-These come from the sign-off run of commit e54d412 (CI on a clean
+These come from the sign-off run of commit 12c57b0 (CI on a clean
 clone, core extracted). In the same run the DAC's bits 3 and 4 exchanged
-read 7.66 C at every corner. The model's offset term with its sign reversed
+read 7.65 C to 7.66 C at the three corners. The model's offset term with its sign reversed
 is caught by the model alone: its own offset span up, at its default
 parameters, read -14.18 C against the channel's limit of +12 C (the
-model-codes bench). Since every channel point is solved on its own at a
-tighter tolerance (README, section 6.1), the figures are up to 0.002 C above
-those of 4bef150. A straight line without the
+model-codes bench). A straight line without the
 square term missed by 0.24 C at tt during development, most of it at 25 C
 (see the design failure notes).
 
@@ -477,7 +481,7 @@ The error after trim at every corner, from the transistors at 15 C steps
 (the trim bench's nominal runs of the sign-off run of 865a337) and the model
 in 1 C steps, is plotted below. These records and the curve are of the
 channel before the OTA's VDD-referenced second stage and were not run again
-after it. The sign-off run of e54d412 gives 0.66 C, 0.82 C and 0.52 C after
+after it. The sign-off run of commit 12c57b0 gives 0.66 C, 0.82 C and 0.52 C after
 trim at the three corners, all at codes 15 and 18 (section 4).
 
 .. image:: plots/error_after_trim.png
@@ -558,7 +562,9 @@ Density at 100 kHz              0.30 uV/rtHz 0.23 uV/rtHz 0.37 uV/rtHz
 Before the change the channel gave 0.216 C rms at tt. A trim reading must
 average its ADC samples, so that the noise adds at most 0.1 C after trim at
 3 sigma: 80 samples a reading spread over at least 1 s for the 0.15 C row,
-as section 6 gives.
+as section 6 gives. The samples average the noise from about 1 Hz up.
+Flicker noise below 1 Hz, which readings taken minutes apart do not share,
+is not averaged and is not in the 0.1 C.
 
 .. image:: plots/noise.png
    :width: 600px

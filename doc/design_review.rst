@@ -775,3 +775,22 @@ corrected to say so.
      - medium
      - Listed as brownout_recovery; delay range corrected.
      - Reviewer's decks; no bench yet.
+
+12. Findings on the documents
+=============================
+
+.. list-table:: Findings on the datasheet after P16
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - D1
+     - By the noise bench's spectrum, 80 samples over 1 s leave 0.30 C
+       to 0.32 C at 3 sigma from 1 mHz, not the stated 0.1 C.
+     - minor
+     - Claim narrowed to noise from about 1 Hz up.
+     - Datasheet sections 6 and 8.2.

@@ -245,8 +245,9 @@ proc ::gorse::trim::solve {first second args} {
 # n2 (T - T1) / (T2 - T1). The gain is largest at an end of the range, 1.99 at
 # -40 C for readings at 25 C and 105 C. Each reading then needs N samples with
 # sigmas * gain * noise / sqrt(N) within the allowance: 80 for 0.15 C rms.
-# The samples must be spread over 1 s or more, so that the flicker noise from
-# 1 Hz up averages as well; slower drift is not noise that .noise bounds.
+# The samples must be spread over 1 s or more. The samples average the noise
+# from about 1 Hz up. Flicker noise below 1 Hz, which readings taken minutes
+# apart do not share, is not averaged and is not in the allowance.
 
 proc ::gorse::trim::noise_gain {args} {
     set values [Options $args]

@@ -51,50 +51,52 @@ The top subcircuit `gorse_probe` in `spice/gorse_probe.spice` has these ports, i
 
 ## 3. Results
 
-The table gives the figures of the sign-off run of commit e54d412 (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on both configurations). Every bench simulated the core from its extracted layout and the other four blocks as schematics with estimated wire loads. The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged. The rows marked as the project's own are not in the specification. The datasheet, `doc/datasheet.rst`, gives the error budget, the model, the start-up, the supply rejection, the noise and the curves.
+The table gives the figures of the sign-off run of commit 12c57b0, the circuit with the settle timer and the shorted output filter (`bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on both configurations). Every bench simulated the core from its extracted layout and the other four blocks as schematics with estimated wire loads. The reading is VOUT / 2.000 mV/K - 273.15, and its error is that reading less the junction temperature. Rows marked before trim use SLOPE = OFFSET = 16. A blank cell is a corner at which the row is not judged. The rows marked as the project's own are not in the specification. The datasheet, `doc/datasheet.rst`, gives the error budget, the model, the start-up, the supply rejection, the noise and the curves.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Untrimmed error, -40 C to 125 C (before trim) | 2.0 C at tt | 0.34 C | | | transfer |
-| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 7.36 C | | | untrimmed |
+| Worst of 40 mismatch samples at 25 C (before trim) | 10 C at tt | 7.05 C | | | untrimmed |
 | Error after trim, -40 C to 125 C, 1.62 V to 1.98 V | 2.0 C | 0.66 C | 0.82 C | 0.52 C | trim |
-| Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 1.07 C) | | trim |
+| Mismatch samples within 2.5 C after trim, 1.62 V (40 samples) | 95 % at slow_cold | | 100 % (worst 0.92 C) | | trim |
 | Reading shift under a 2 C gradient across the pnp array | 0.2 C at tt | 0.029 C | | | gradient |
 | Slope span down / up | -6 % / +6 % | -7.27 / +6.81 % | -7.26 / +6.80 % | -7.27 / +6.82 % | span |
 | Offset span down / up | -12 C / +12 C | -15.13 / +14.18 C | -15.07 / +14.13 C | -15.08 / +14.14 C | span |
-| Settling after a 10 us ramp to 1.62 V | 50 us | 36.3 us | 46.9 us | 30.2 us | startup |
-| Settling after a 1 ms ramp to 1.62 V | 1050 us | 901.5 us | 883.0 us | 741.0 us | startup_slow |
-| Core loop phase margin | 50 deg | 72.2 deg | 76.5 deg | 65.9 deg | loop |
-| Buffer phase margin through the tap tree | 50 deg | 76.0 deg | 81.1 deg | 68.5 deg | buffer |
-| Reference-leg phase margin | 50 deg | 65.8 deg | 62.1 deg | 72.7 deg | reference |
-| Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 68.8 uA | | | idd |
+| Settling after a 10 us ramp to 1.62 V, later of discharged and after 1 ms off | 50 us | 26.7 us | 36.9 us | 37.2 us | startup |
+| Settling after a 1 ms ramp to 1.62 V | 1050 us | 879.7 us | 880.3 us | 820.3 us | startup_slow |
+| Core loop phase margin | 50 deg | 72.1 deg | 76.5 deg | 65.9 deg | loop |
+| Buffer phase margin through the tap tree | 50 deg | 76.2 deg | 81.0 deg | 69.6 deg | buffer |
+| Reference-leg phase margin | 50 deg | 66.2 deg | 62.6 deg | 73.1 deg | reference |
+| Supply current, 1.8 V, 25 C, OFFSET = 31 | 100 uA | 69.0 uA | | | idd |
 | Model against transistors | 0.3 C | 0.068 C | 0.068 C | 0.067 C | model |
 | Output-to-branch-B ratio error of the drawn core | 0.1 % | 0.030 % | 0.046 % | 0.019 % | core |
-| Supply ripple, worst from 1 Hz to 1 MHz (project's own) | 5 C/V | 1.96 C/V | 2.72 C/V | 1.84 C/V | ripple |
-| Mean shift under 30 mV at 100 kHz (project's own) | 0.05 C | -0.0001 C | +0.0001 C | -0.0001 C | ripple_shift |
-| Output noise, 1 Hz to 10 MHz (project's own) | 0.15 C rms | 0.119 C | 0.112 C | 0.132 C | noise |
-| Settling from a dead core at the held supply (project's own) | 50 us | 29.1 us | 43.5 us | 27.8 us | dead_release |
+| Supply ripple, worst from 1 Hz to 1 MHz (project's own) | 5 C/V | 2.12 C/V | 3.01 C/V | 1.99 C/V | ripple |
+| Mean shift under 30 mV at 100 kHz (project's own) | 0.05 C | -0.00005 C | -0.00024 C | -0.00007 C | ripple_shift |
+| Output noise, 1 Hz to 10 MHz (project's own) | 0.15 C rms | 0.121 C | 0.113 C | 0.134 C | noise |
+| Settling from a dead core at the held supply (project's own) | 50 us | 18.3 us | 27.3 us | 11.7 us | dead_release |
 | Model's own offset span down / up, default parameters (project's own) | -12 C / +12 C | -15.13 / +14.18 C | -15.13 / +14.18 C | -15.13 / +14.18 C | model_codes |
 | Error after trim at typical (stretch) | 1.0 C | 0.66 C | | | trim |
-| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.013 C | 0.015 C | 0.013 C | trim |
+| Reading change from 1.62 V to 1.98 V after trim (stretch) | 0.1 C | 0.014 C | 0.016 C | 0.014 C | trim |
 
 The same run printed these supporting figures.
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| OTA gain (at 10 mHz) / CMRR in the loop | 123.2 / 146.8 dB | 121.1 / 130.5 dB | 119.7 / 100.7 dB | loop |
+| OTA gain (at 10 mHz) / CMRR in the loop | 123.2 / 146.8 dB | 121.1 / 130.6 dB | 119.7 / 100.7 dB | loop |
 | OTA cascode VDS at X2 / tail copy margin | 0.53 / 0.101 V | 0.28 / 0.110 V | 0.29 / 0.085 V | loop |
-| Offset step I_U R_foot | 1.892 mV | 1.891 mV | 1.893 mV | reference |
+| Offset step I_U R_foot | 1.892 mV | 1.890 mV | 1.893 mV | reference |
 | Trimmed codes, slope / offset | 15 / 18 | 15 / 18 | 15 / 18 | trim |
-| Worst ripple frequency / swing under 30 mV at 100 kHz | 79 kHz / 0.12 C | 32 kHz / 0.13 C | 100 kHz / 0.11 C | ripple, ripple_shift |
-| Noise density at 1 Hz / 1 kHz / 100 kHz | 41.9 / 1.58 / 0.28 uV/rtHz | 43.0 / 1.64 / 0.22 uV/rtHz | 39.8 / 1.52 / 0.35 uV/rtHz | noise |
-| Model against transistors in ripple at 1 kHz / 100 kHz / 1 MHz | 0.094 / 0.094, 1.93 / 1.93, 1.30 / 1.29 C/V | 0.188 / 0.185, 2.09 / 2.11, 1.04 / 1.05 C/V | 0.063 / 0.068, 1.84 / 1.85, 1.64 / 1.65 C/V | model |
-| Dead-core release, final reading less its expected value / overshoot | -0.37 / 0.0 C | -0.07 / 39.3 C | +0.36 / 0.0 C | dead_release |
+| Worst ripple frequency / swing under 30 mV at 100 kHz | 50 kHz / 0.11 C | 32 kHz / 0.12 C | 89 kHz / 0.12 C | ripple, ripple_shift |
+| Noise density at 1 Hz / 1 kHz / 100 kHz | 41.8 / 1.58 / 0.30 uV/rtHz | 43.0 / 1.63 / 0.23 uV/rtHz | 39.8 / 1.52 / 0.37 uV/rtHz | noise |
+| Model against transistors in ripple at 1 kHz / 100 kHz / 1 MHz | 0.107 / 0.107, 1.89 / 1.89, 1.33 / 1.33 C/V | 0.201 / 0.198, 1.91 / 1.93, 1.04 / 1.06 C/V | 0.077 / 0.082, 1.98 / 1.97, 1.71 / 1.72 C/V | model |
+| Start-up from a discharged channel / after 1 ms off, settling | 22.1 / 26.7 us | 32.8 / 36.9 us | 37.1 / 37.2 us | startup |
+| Start-up, final reading less its expected value | -0.38 C | -0.07 C | +0.33 C | startup |
+| Dead-core release, final reading less its expected value / overshoot | -0.37 / 61.8 C | -0.07 / 109.5 C | +0.36 / 8.7 C | dead_release |
 | Channel points solved / stepped, nominal trim, model and span runs | 71 / 0 | 71 / 0 | 71 / 0 | trim, model, span |
 
-The planted faults were caught as follows: the OTA's Miller network returned to VSS gave 504 C/V to 630 C/V of supply ripple, the buffer's input filter on its feedback input gave 0.195 C to 0.280 C rms of noise, the buffer's Miller capacitor halved gave 41.4 deg at fast_hot, the DAC's bits 3 and 4 exchanged gave an offset span of -7.5 C, the core start-up removed left the core dead at every corner (settling given as the whole 150 us run), the reference leg's start-up removed gave 212 us at slow_cold, and Q1 at a corner of the array gave a gradient shift of 7.56 C. The same slip of the DAC's bits gave a model difference of 7.66 C, and the model's offset term with its sign reversed an offset span up of -14.18 C.
+The planted faults were caught as follows: the OTA's Miller network returned to VSS gave 515 C/V to 662 C/V of supply ripple, the buffer's input filter on its feedback input gave 0.195 C to 0.304 C rms of noise, the buffer's Miller capacitor halved gave 45.5 deg at fast_hot, the DAC's bits 3 and 4 exchanged gave an offset span of -7.5 C, the core start-up removed left the core dead at every corner (settling given as the whole 150 us run), the reference leg's start-up removed gave 85.1 us to 219.6 us, the latter at slow_cold, and Q1 at a corner of the array gave a gradient shift of 7.56 C. The same slip of the DAC's bits gave a model difference of 7.65 C to 7.66 C, and the model's offset term with its sign reversed an offset span up of -14.18 C.
 
-The figures after trim moved by up to 0.015 C from the run of 4bef150 (0.82 C at slow_cold, 0.52 C at fast_hot, model 0.068 C against 0.066 C at tt), because every point is now solved on its own at a tighter tolerance rather than in a `.dc TEMP` sweep at 1e-4 (design failure notes 4.17 and 4.19). At fast_hot, -40 C and 1.62 V with codes 15 and 18, a solve at `reltol` 1e-7 gives 0.4673398 V, the value of this run.
+At fast_hot, -40 C and 1.62 V with codes 15 and 18, a solve at `reltol` 1e-7 gave 0.4673398 V on the circuit of e54d412, and this run's trim bench reads the same point within 0.2 uV (0.520 C above the junction).
 
 The corner crossings were run once outside CI at the seven crossings of `signoff/crossings/crossings.toml`, with the core extracted from its layout, and every row was met there. The start-up and dead-release benches ran at commit 8b0ecf0 (`signoff sim signoff/crossings/crossings.toml startup dead_release`) and the loop, span, buffer, reference, ripple and ripple-shift benches at commit 8969900, whose circuit is the same. The start-up runs are at 1.62 V, and at 8b0ecf0 the start-up bench held its first ramp for 200 us before the power-down instead of 250 us, which does not change its settling times. The release from a dead core overshoots most at the cold crossings, where the start-up pulls VG below its settled value and the shorted filter passes the excursion to the reading. One ss_hot span point needed gmin stepping.
 
@@ -163,15 +165,15 @@ bash .ci/run     # installs what is missing, then runs make test
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. Two configurations are signed off. `signoff/gorse_probe.toml` (kind models) holds every row of the specification and simulates the core from its extracted layout. `signoff/probe_core.toml` (kind analog) checks the drawn core for DRC, LVS and its one row, the output mirror's ratio. The locked limits are copied unchanged in `signoff/gorse_probe.limits.toml`, `signoff/probe_core.limits.toml` and `signoff/probe_trim.limits.toml`, the last for the trim network, which is not drawn yet and has no configuration.
 
-In the sign-off run of e54d412 both configurations gave SIGNOFF PASS: the channel with every row of the specification and of the project met at every corner and all nine planted faults caught, the core with zero DRC errors, an LVS match and its mirror-ratio row. The release runs, `signoff run signoff/gorse_probe.toml --release` and `signoff run signoff/probe_core.toml --release`, were run once on commit 8cdf555 in a clean clone on an otherwise quiet machine, side by side, and both gave SIGNOFF PASS (11.7 and 7.1 minutes).
+In the sign-off run of 12c57b0 both configurations gave SIGNOFF PASS: the channel with every row of the specification and of the project met at every corner and all nine planted faults caught, the core with zero DRC errors, an LVS match and its mirror-ratio row. The release runs, `signoff run signoff/gorse_probe.toml --release` and `signoff run signoff/probe_core.toml --release`, were run once on commit 8cdf555 in a clean clone on an otherwise quiet machine, side by side, and both gave SIGNOFF PASS (11.7 and 7.1 minutes); they were not run on the circuit with the settle timer.
 
 Every item that is not built or met yet is listed with its reason in `signoff/pending`, which CI prints. All three are the project's own: the shutdown mode, the whole-channel gradient and the recovery from a supply dip to 1.0 V, which the review of plan change P16 found slow (52.0 us at tt and 93.8 us at slow_cold after 1 ms at 1.0 V) because the dip leaves the core start-up, and so the settle timer, off.
 
-The clean-clone CI run of 8cdf555, which changed only documents and `.ci/run`'s time line since e54d412, gave the same verdicts and figures in 12.7 minutes of wall time on 8 cores (the channel 12.5 minutes: spec group 8.0, planted faults 4.5; the core 6.7 minutes beside it) and 74.9 CPU minutes, so a two-core machine needs about 40 minutes. In the run of e54d412 the trim bench's 43 runs were the largest share (16.9 of the spec group's 46.7 CPU minutes), then the 40 untrimmed samples (5.9), and the longest single runs were the trim bench at slow_cold (2.2 minutes) and the faults that rerun the model, dead-release and start-up benches (2.6 minutes each at their slowest corner).
+The clean-clone CI run of 12c57b0 took 12.0 minutes of wall time on 8 cores (the channel 11.9 minutes: spec group 4.8, planted faults 7.1; the core 3.4 minutes beside it) and 48.9 CPU minutes. By the file times of its run folders, summed over runs, the trim bench's 43 runs were the largest share of the spec group (11.4 of 31.4 minutes), then the start-up bench's three runs (7.5, 2.4 to 2.7 minutes each, for its 1.47 ms transient), then the 40 untrimmed samples (3.1). The slowest planted fault is the reference leg's start-up removed (12.0 minutes summed, 5.0 at its slowest corner), which runs the start-up bench.
 
 ### 6.1 Operating points
 
-The channel's direct solution converges only from within a few millivolts of its nets, and from ngspice's own start every operating point cost 1500 to 2800 iterations of gmin stepping (15 s to 30 s). Under the kit's set-up every point of a `.dc TEMP` sweep starts afresh. The benches therefore give ngspice starting guesses (`.nodeset`) on 28 nets, computed from temperature and supply by the formula in `benches/channel_guess.inc`, and solve every point on its own. The Tcl benches (`benches/trim.tcl`, `benches/model.tcl`, `benches/span.tcl`) drive one ngspice process through `benches/pipe.tcl` and move the guesses from the points already solved to each new point, along the line of the two nearest points of one supply and code pair, then to the new point's supply and codes. `alterparam` and `reset` move them and keep the mismatch draw. Each Tcl point is solved at a relative tolerance of 1e-5, because under the header's 1e-4 a point could land 30 uV (0.015 C) from the solution depending on its guess, against about 3 uV under 1e-5. The transfer and reference benches solve their temperatures one by one from the formula, and the other decks set it to the corner's temperature before their first analysis. A guess that misses falls back on the usual stepping. A point that no stepping reaches is solved once more from the end of a 1 ms pseudo-transient, by the usual iteration from that state, and only that converged point is taken (one fast_hot mismatch sample needed it at 25 C, outside CI). The Tcl benches print `points`, `stepped_points` and `retried_points`, and in the sign-off run of e54d412 no point of the nominal trim, model and span runs stepped. The first point of 10 of the 40 trim samples at slow_cold and 10 of the 40 untrimmed samples at tt still stepped, as did the dead-release benches, whose held core is no state that the formula describes.
+The channel's direct solution converges only from within a few millivolts of its nets, and from ngspice's own start every operating point cost 1500 to 2800 iterations of gmin stepping (15 s to 30 s). Under the kit's set-up every point of a `.dc TEMP` sweep starts afresh. The benches therefore give ngspice starting guesses (`.nodeset`) on 28 nets, computed from temperature and supply by the formula in `benches/channel_guess.inc`, and solve every point on its own. The Tcl benches (`benches/trim.tcl`, `benches/model.tcl`, `benches/span.tcl`) drive one ngspice process through `benches/pipe.tcl` and move the guesses from the points already solved to each new point, along the line of the two nearest points of one supply and code pair, then to the new point's supply and codes. `alterparam` and `reset` move them and keep the mismatch draw. Each Tcl point is solved at a relative tolerance of 1e-5, because under the header's 1e-4 a point could land 30 uV (0.015 C) from the solution depending on its guess, against about 3 uV under 1e-5. The transfer and reference benches solve their temperatures one by one from the formula, and the other decks set it to the corner's temperature before their first analysis. A guess that misses falls back on the usual stepping. A point that no stepping reaches is solved once more from the end of a 1 ms pseudo-transient, by the usual iteration from that state, and only that converged point is taken (one fast_hot mismatch sample needed it at 25 C, outside CI). The Tcl benches print `points`, `stepped_points` and `retried_points`, and in the sign-off run of 12c57b0 no point of the nominal trim, model and span runs stepped. The first point of 7 of the 40 trim samples at slow_cold and 8 of the 40 untrimmed samples at tt still stepped, as did the dead-release benches, whose held core is no state that the formula describes, and two points of the reference bench at slow_cold.
 
 Every run sets `optran 1 1 1 0 0 0` through `[spice] init`, so an operating point that gmin and source stepping cannot reach ends the run with an error. ngspice's default fallback, a 10 us pseudo-transient, returned the noise deck at fast_hot 29 C low with the reference leg's loop unsettled, and its noise figure passed. The Tcl benches also fail on that fallback's note.
 
