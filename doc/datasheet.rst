@@ -673,3 +673,4 @@ listed with their reasons in ``signoff/pending``.
   timer stays off, and at slow_cold NB waits near the bias start-up's trip
   point. These figures come from the review of plan change P16; no bench
   of the project runs a dip yet.
+* The settle timer has no planted fault of its own yet.

@@ -167,7 +167,7 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 In the sign-off run of 12c57b0 both configurations gave SIGNOFF PASS: the channel with every row of the specification and of the project met at every corner and all nine planted faults caught, the core with zero DRC errors, an LVS match and its mirror-ratio row. The release runs, `signoff run signoff/gorse_probe.toml --release` and `signoff run signoff/probe_core.toml --release`, were run once on commit 8cdf555 in a clean clone on an otherwise quiet machine, side by side, and both gave SIGNOFF PASS (11.7 and 7.1 minutes); they were not run on the circuit with the settle timer.
 
-Every item that is not built or met yet is listed with its reason in `signoff/pending`, which CI prints. All three are the project's own: the shutdown mode, the whole-channel gradient and the recovery from a supply dip to 1.0 V, which the review of plan change P16 found slow (52.0 us at tt and 93.8 us at slow_cold after 1 ms at 1.0 V) because the dip leaves the core start-up, and so the settle timer, off.
+Every item that is not built or met yet is listed with its reason in `signoff/pending`, which CI prints. All four are the project's own: the shutdown mode, the whole-channel gradient, the recovery from a supply dip to 1.0 V, which the review of plan change P16 found slow (52.0 us at tt and 93.8 us at slow_cold after 1 ms at 1.0 V) because the dip leaves the core start-up, and so the settle timer, off, and a planted fault for the settle timer, which has none yet.
 
 The clean-clone CI run of 12c57b0 took 12.0 minutes of wall time on 8 cores (the channel 11.9 minutes: spec group 4.8, planted faults 7.1; the core 3.4 minutes beside it) and 48.9 CPU minutes. By the file times of its run folders, summed over runs, the trim bench's 43 runs were the largest share of the spec group (11.4 of 31.4 minutes), then the start-up bench's three runs (7.5, 2.4 to 2.7 minutes each, for its 1.47 ms transient), then the 40 untrimmed samples (3.1). The slowest planted fault is the reference leg's start-up removed (12.0 minutes summed, 5.0 at its slowest corner), which runs the start-up bench.
 
